@@ -1,0 +1,40 @@
+IVERILOG ?= iverilog
+PYTHON ?= python3
+CONFIG := signoff/aquel.toml
+
+.PHONY: all cosim stimulus test signoff check trim clean
+
+all: cosim
+
+# SAR for ngspice d_cosim (Icarus, loaded through ivlng)
+cosim: build/trim_sar.vvp
+
+build/trim_sar.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -s trim_sar_cosim -o $@ $^
+
+# The PRBS stimulus is committed; this remakes it from its generator.
+stimulus:
+	$(PYTHON) benches/post/prbs.py --start 1e-9 > benches/lib/prbs7_25g.inc
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off of every configuration, then the open items, printed even after a failure.
+signoff: all
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "OPEN ITEMS (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+# Main job: the whole driver trims itself at the typical corner.
+trim: all
+	signoff sim $(CONFIG) trim --corner tt
+
+clean:
+	rm -rf build

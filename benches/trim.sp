@@ -1,0 +1,85 @@
+AQUEL trim: whole driver with the trim logic, searches at vref and vref +-18 mV
+.include benches/lib/harness.inc
+
+.csparam vlogic = {vdd_logic}
+
+* SUPPLIES AND BIAS
+vcc vcc 0 {vdd}
+vdd vdd 0 {vdd_logic}
+iib vcc ibias 200u
+dib ibias vcc dcompliance
+.model dcompliance d(is=1e-14 n=1)
+
+* TRIM REFERENCE
+* The +-18 mV steps stand for a 3 sigma comparator offset seen through the 1/2 divider.
+vref vref_src 0 pwl(0 0.755 158n 0.755 158.1n 0.773 268n 0.773 268.1n 0.737)
+rvref vref_src vref 10
+
+* DATA INPUT
+* Full imbalance of +-300 mV on the pins; the polarity flips after each search.
+vstimp stimp mid pwl(0 0.3 27n 0.3 27.1n -0.3 43n -0.3 43.1n 0.3
++ 142n 0.3 142.1n -0.3 157n -0.3 157.1n 0.3 252n 0.3 252.1n -0.3 267n -0.3 267.1n 0.3
++ 362n 0.3 362.1n -0.3)
+vstimn stimn mid pwl(0 -0.3 27n -0.3 27.1n 0.3 43n 0.3 43.1n -0.3
++ 142n -0.3 142.1n 0.3 157n 0.3 157.1n -0.3 252n -0.3 252.1n 0.3 267n 0.3 267.1n -0.3
++ 362n -0.3 362.1n 0.3)
+
+* CLOCK AND CONTROL
+vclk clk_src 0 pulse(0 {vdd_logic} 0 50p 50p 4.95n 10n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 45n 0 45.1n {vdd_logic})
+vstart start_src 0 pwl(0 0 52n 0 52.1n {vdd_logic} 62n {vdd_logic} 62.1n 0
++ 162n 0 162.1n {vdd_logic} 172n {vdd_logic} 172.1n 0
++ 272n 0 272.1n {vdd_logic} 282n {vdd_logic} 282.1n 0)
+
+* TRIM LOGIC
+* The SAR runs in Icarus through d_cosim. Bridges get explicit 10 ps delays and
+* 50 ps edges because their 1 ns defaults would eat into the half-period budget.
+aadc [start_src rst_src comp clk] [start_d rst_d comp_d clk_d] logic_in
+.model logic_in adc_bridge in_low = {vdd_logic / 2} in_high = {vdd_logic / 2} rise_delay = 10p fall_delay = 10p
+asar [start_d rst_d comp_d clk_d] [busy_d done_d code4_d code3_d code2_d code1_d code0_d] null sar
+.model sar d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/trim_sar.vvp"] delay = 10p
+adac [code0_d code1_d code2_d code3_d code4_d done_d busy_d] [code0 code1 code2 code3 code4 done busy] logic_out
+.model logic_out dac_bridge out_low = 0 out_high = {vdd_logic} out_undef = {vdd_logic / 2} input_load = 1e-15 t_rise = 50p t_fall = 50p
+cdone done 0 5f
+
+.control
+tran 10p 380n 0 20p
+write trim_tran.raw
+let vod = v(outp) - v(outn)
+meas tran untrimmed_plus find vod at = 25n
+meas tran untrimmed_minus find vod at = 41n
+meas tran nom_plus find vod at = 140n
+meas tran nom_minus find vod at = 155n
+meas tran plus_plus find vod at = 250n
+meas tran plus_minus find vod at = 265n
+meas tran minus_plus find vod at = 360n
+meas tran minus_minus find vod at = 375n
+let swing_untrimmed = untrimmed_plus - untrimmed_minus
+let swing_nom = nom_plus - nom_minus
+let swing_plus = plus_plus - plus_minus
+let swing_minus = minus_plus - minus_minus
+echo "swing_untrimmed_vppd = $&swing_untrimmed"
+echo "swing_nom_vppd = $&swing_nom"
+echo "swing_plus_vppd = $&swing_plus"
+echo "swing_minus_vppd = $&swing_minus"
+
+* CODES AFTER EACH SEARCH
+let code_nom = 0
+let code_plus = 0
+let code_minus = 0
+let weight = 1
+foreach bit 0 1 2 3 4
+  meas tran bit_nom find v(code$bit) at = 140n
+  meas tran bit_plus find v(code$bit) at = 250n
+  meas tran bit_minus find v(code$bit) at = 360n
+  let code_nom = code_nom + weight * (bit_nom gt vlogic / 2)
+  let code_plus = code_plus + weight * (bit_plus gt vlogic / 2)
+  let code_minus = code_minus + weight * (bit_minus gt vlogic / 2)
+  let weight = 2 * weight
+end
+echo "code_nom = $&code_nom"
+echo "code_plus = $&code_plus"
+echo "code_minus = $&code_minus"
+.endc
+.end

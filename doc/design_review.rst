@@ -1,0 +1,124 @@
+Design review
+=============
+
+The block plan was reviewed before design by reading and hand calculation from
+the PDK's device cards. Each row below is a fault that the review could show with
+a concrete failing case, the change made to the plan, and the bench or row that
+now covers it. A row whose cover is not built yet says so, and the item is listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A vcasc made as vcc - I*R with a transistor sink puts 1.9-2.15 V across the
+       sink in operation. With ibias absent, late or removed first, a mirror tail in
+       the preamp reaches 1.8-2.4 V and the DAC units 1.4-1.7 V. The planned ramp
+       moved every supply and ibias together, the one benign order.
+     - serious
+     - vcasc and vcm_in come from rppd networks with no transistor to vss, the
+       preamp has a resistor tail, the tail node has a bleed, and the power bench
+       ramps up and down with ibias together, absent, late and removed first.
+     - ``power`` bench at every corner, row ``vce_power_up``.
+   * - With hbt wcs at 0 C, V_BE is 0.91-0.95 V, and at zero input the output
+       pair's bases sit I_P*R_P/2 lower than at full imbalance. The DAC was left
+       0.18-0.26 V at slow_cold.
+     - serious
+     - Device densities stated for every group, I*R_E = 0.15 V, I_P*R_P 0.31-0.40 V,
+       40 mV DAC degeneration, and the headroom recomputed per corner at zero input.
+     - ``dac_vce_min_v`` printed by the ``ac`` bench (zero input) and by the
+       ``thd`` and ``eye`` benches at slow_cold.
+   * - With the cascode emitters fixed at vcc - 1.33 V, the input pair keeps 0.22 V
+       at fast_hot.
+     - serious
+     - vcasc = vcc - k*V_BE with k about 0.45, so the emitters sit near vcc - 1.28 V
+       and the input pair and conducting cascode share 0.80 V at fast_hot.
+     - ``vce_peak_v`` and ``dac_vce_min_v`` of the ``trim`` and ``eye`` benches at
+       fast_hot.
+   * - A fixed I_P from ibias into rppd R_P spreads I_P*R_P by +-10%: followers at
+       1.40-1.45 V static at slow_cold, steering down to 99.3% at fast_hot.
+     - serious
+     - rppd tail resistor, so I_P*R_P tracks the sheet resistance; the steering
+       residue sits inside the trim loop.
+     - Rows ``vce_eye`` and ``vce_thd``; ``off_side_drop_mv`` (unsteered current plus the sense divider's current, on 50 ohm) printed by the ``dac``
+       bench.
+   * - Both comparator inputs at vcc/2 = 1.19-1.31 V in trim, above vdd, and sn at
+       1.56-1.69 V in run mode, over the 1.6 V limit of the lv MOS.
+     - serious
+     - NMOS-input StrongARM, the vref end of the sn leg switched to vss outside the
+       search with a matched dummy in the sp leg, both inputs at most 1.35 V.
+     - ``mos_vmax_v`` printed by every transient bench; the ``offset`` bench at the
+       in-circuit common mode and source impedance.
+   * - A mismatch row with no corners runs at tt alone, so the offset at slow_cold
+       (1.14 V supply, inputs above vdd) is never measured.
+     - serious
+     - The offset row lists all five corners.
+     - Row ``comparator_offset``.
+   * - The trim budget at slow_hot came to -5.4 to -6.4%: a 1.44% step, divider
+       mismatch multiplied by V(outp)/0.75, 0.6 LSB of step mismatch and 50 uA in
+       the vref leg.
+     - serious
+     - vref = 0.755 V centres the quantisation, every DAC unit is its own instance,
+       divider legs of at least 1600 um^2, a 10 ohm vref source, a budget of +-4.5%.
+     - Rows ``swing_low``, ``swing_high``, ``swing_low_mismatch`` and
+       ``swing_high_mismatch``.
+   * - Bits built as single scaled instances give a 15 to 16 step sigma near
+       0.5 LSB, and no CI row would notice a non-monotonic DAC.
+     - serious
+     - A DC bench sweeps the 32 codes with the divider and emulates the search,
+       30 fixed seeds at every corner.
+     - ``dac`` bench: rows ``swing_low_mismatch``, ``swing_high_mismatch``, and
+       ``worst_step_lsb`` printed.
+   * - A DC-coupled bench source at vcc - 0.25 V through 25 ohm sets 84% of the pin
+       common mode, so an open vcm_in passes every row.
+     - serious
+     - vcm_in from an rppd divider with MIM; the bench sources float in common mode
+       (1 Mohm to vss).
+     - ``pin_cm_v`` printed by the ``ac``, ``thd`` and ``eye`` benches.
+   * - A model fitted from the same 32-code sweep that it is compared with agrees by
+       construction, and would pass a DAC bit of 7 units instead of 8.
+     - serious
+     - Model parameters from block benches, compared with a separate whole-path run.
+     - Row ``model_swing``; not built yet (listed pending with the model).
+   * - The kit's rppd model lumps half of a body's capacitance at each end, so a
+       1600 um^2 divider leg puts 60-75 fF on outp or outn.
+     - serious
+     - Each leg is split so that the segment touching the output adds at most 5 fF.
+     - Row ``bandwidth`` at slow_hot.
+   * - A 90-unit mirror at beta = 285 gives 13.6 mA at code 31 at slow_hot, where the
+       search needs 13.8-17.0 mA, and a one-instance reference is 3.4% off at 1 sigma.
+     - serious
+     - Base-current compensation without a transistor across the supply, a reference
+       of at least 8 unit instances, the range checked at 3 sigma.
+     - Row ``swing_untrimmed``, the ``dac`` bench's mismatch rows, and the trim codes
+       printed by the ``trim`` bench at fast_cold and slow_hot.
+   * - The ac bench ran at code 16, 11% more current than slow_hot trims to.
+     - minor
+     - The bench searches the code first.
+     - ``ac`` bench (``code`` printed).
+   * - The THD drive was sized for 15 dB of gain; the path has about 19 dB.
+     - minor
+     - The drive is found by a search for 1.0 Vpp,d in the bench.
+     - ``thd`` bench (``output_vppd`` printed).
+   * - The cascode base current (33-38 uA at slow_cold) shifts vcasc.
+     - minor
+     - Part of the cascode bias design and its bench figure.
+     - ``vce_peak_v`` of the ``trim`` bench at slow_cold.
+   * - A DAC unit switched on during the search is 1-2 K colder for about 5 ns, worth
+       up to 0.2% at the MSB decision.
+     - minor
+     - Two clocks per bit are allowed if the trim bench shows more.
+     - ``trim`` bench, rows ``swing_low`` and ``swing_high``.
+   * - The run-time estimate left out faults, layout checks and extracted netlists.
+     - minor
+     - Recounted, with faults aimed at short benches.
+     - CI wall time recorded in the README.
+   * - The preamp pole at slow_hot and the follower output impedance were counted
+       with typical values.
+     - minor
+     - Recounted with wcs values.
+     - Row ``bandwidth`` at slow_hot.
