@@ -49,8 +49,9 @@ in ``signoff/pending``.
    * - Both comparator inputs at vcc/2 = 1.19-1.31 V in trim, above vdd, and sn at
        1.56-1.69 V in run mode, over the 1.6 V limit of the lv MOS.
      - serious
-     - NMOS-input StrongARM, the vref end of the sn leg switched to vss outside the
-       search with a matched dummy in the sp leg, both inputs at most 1.35 V.
+     - NMOS-input StrongARM behind a resistively loaded NMOS preamplifier, the vref
+       end of the sn leg switched to vss outside the search with a matched dummy in the
+       sp leg, both inputs at most 1.35 V.
      - ``mos_vmax_v`` printed by every transient bench; the ``offset`` bench at the
        in-circuit common mode and source impedance.
    * - A mismatch row with no corners runs at tt alone, so the offset at slow_cold

@@ -17,7 +17,28 @@ The analog path runs from vcc = 2.5 V and the comparator, DAC switches and logic
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/aquel.toml`, as run by `make check`, on the schematic (no layout is extracted yet) with estimated wire loads. "Worst" is the worst over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over 30 fixed-seed mismatch samples where the row has them.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| differential -3 dB bandwidth | >= 15 GHz | 35.9 GHz | slow_hot |
+| swing after trim, comparator offset 0 and +-3 sigma | 1.425-1.575 Vpp,d | 1.463 / 1.550 Vpp,d | slow_cold / fast_cold |
+| the same with DAC, divider and termination mismatch | 1.425-1.575 Vpp,d | 1.454 / 1.561 Vpp,d | slow_hot |
+| swing before trim, code 16 (reported) | 1.25-1.875 Vpp,d | 1.372-1.626 Vpp,d | fast_cold, slow_cold |
+| whole driver trims itself, tt (function_typical) | 1.425-1.575 Vpp,d | 1.509 Vpp,d (code 16) | tt |
+| whole driver trims itself, every corner (function) | 1.425-1.575 Vpp,d | 1.503-1.514 Vpp,d | slow_hot, fast_cold |
+| THD at 1 GHz, 1.0 Vpp,d | <= 3% | 1.85% | slow_hot |
+| THD stretch goal | <= 2% at tt | 1.46% | tt |
+| vertical eye opening, 25 Gb/s PRBS7 | >= 70% of swing | 89.3% | fast_cold |
+| peak npn13G2 V_CE in the eye, THD, trim and power-up transients | <= 1.5 V | 1.28 V | fast_cold (trim, eye) |
+| total power at code 16 | <= 190 mW | 94.3 mW | tt |
+| comparator offset sigma, 30 samples | <= 3 mV | 2.48 mV | fast_hot |
+| DAC base-current helper, overshoot on a 5% ibias step | <= 20% (project row) | 5.5% | fast_hot |
+| follower ringing, overshoot at the output pair's bases | <= 10% (project row) | 3.0% | slow_cold |
+| model against transistors, swing per code | <= 3% | not built | |
+| SAR testbench, reset test and OpenROAD flow rows | | not built | |
+
+The trim codes found by the SAR in the trim bench are 16 at tt, 10 at the slow corners and 23-24 at the fast corners. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 23 minutes of wall time and 150 CPU-minutes.
 
 ## Running
 
