@@ -16,7 +16,7 @@ vref vref_src 0 pwl(0 0.755 158n 0.755 158.1n 0.773 268n 0.773 268.1n 0.737)
 rvref vref_src vref 10
 
 * DATA INPUT
-* Full imbalance of +-300 mV on the pins; the polarity flips after each search.
+* Full imbalance of +-300 mV on the pins, with the polarity flipped after each search.
 vstimp stimp mid pwl(0 0.3 27n 0.3 27.1n -0.3 43n -0.3 43.1n 0.3
 + 142n 0.3 142.1n -0.3 157n -0.3 157.1n 0.3 252n 0.3 252.1n -0.3 267n -0.3 267.1n 0.3
 + 362n 0.3 362.1n -0.3)
