@@ -6,8 +6,12 @@ xrtermn vcc outn vss rppd w=30u l=5.5u
 
 * CASCODES
 * The bp side drives outn, so outp is the high side when bp is high.
-xqcascp outn vcasc emp vss npn13G2 Nx=10    ; 1.5 mA per emitter at full steering
-xqcascn outp vcasc emn vss npn13G2 Nx=10
+* 16 emitters a side keep code 31 (18.3 mA) at 1.15 mA an emitter, inside the kit's
+* rating of 1.5 mA an emitter at V_CE = 0.5 V.
+xqcascp1 outn vcasc emp vss npn13G2 Nx=8
+xqcascp2 outn vcasc emp vss npn13G2 Nx=8
+xqcascn1 outp vcasc emn vss npn13G2 Nx=8
+xqcascn2 outp vcasc emn vss npn13G2 Nx=8
 
 * INPUT PAIR
 xqinp1 emp bp ep1 vss npn13G2 Nx=10    ; 0.75 mA per emitter at full steering

@@ -14,7 +14,7 @@ import search  # noqa: E402
 import stress  # noqa: E402
 import thd  # noqa: E402
 
-DAC = "xdut.xdac"
+DAC = "xdut.xcore.xdac"
 EYE_START_S = 1e-9
 EYE_PERIODS = 2
 UNIT_S = 40e-12
