@@ -76,7 +76,7 @@ def run_eye():
 
 
 def run_power():
-    stress_figures([f"power_{order}.raw" for order in range(1, 5)], dac=False)
+    stress_figures([f"power_{order}.raw" for order in range(1, 7)], dac=False)
 
 
 def run_trim():
