@@ -36,11 +36,13 @@ xmr sr vdd vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.2p ad=3.2p ps=16.8u pd=1
 
 * BASE HELPER
 * An NMOS follower from vdd supplies every base current, so the whole of ibias
-* reaches the reference collectors.
+* reaches the reference collectors. The units' C_mu to the tail is Miller-multiplied
+* about 3.4 times on the bias line, because the tail falls as the bias line rises,
+* so the gate capacitor is sized with the real tail node, not a fixed one.
 xmhelp vdd ibias bias vss sg13_lv_nmos w=60u l=0.3u ng=12 as=12p ad=12p ps=64.8u pd=64.8u
 xrpull bias vss vss rppd w=1u l=3.6u    ; 1 kohm, 0.8 mA keeps the follower fast
 xrzero ibias gz vss rppd w=2u l=3u    ; 425 ohm, zero near the bias line pole
-xcgate gz vss cap_cmim w=20u l=20u    ; 0.6 pF
+xcgate gz vss cap_cmim w=30u l=30u    ; 1.35 pF, sets the dominant pole of the helper loop
 
 * START-UP
 * With vdd low the follower cannot lift the bias line, and ibias would drive its pin
