@@ -9,6 +9,13 @@ vstimn stimn mid dc 0 ac 0.5 180
 .include benches/lib/code_search.ctl
 
 .control
+* SAVED VECTORS
+* Only what the post script and the measures read, found from the netlist as simulated.
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn inp inn
+source saves.cir
+remcirc
+save $bench_saves
+
 op
 write ac_op.raw
 set run = $curplot

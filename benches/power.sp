@@ -24,6 +24,13 @@ vstimp stimp mid dc 0
 vstimn stimn mid dc 0
 
 .control
+* SAVED VECTORS
+* Only what the post script and the measures read, found from the netlist as simulated.
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir --no-dac vcc vdd vcc#branch vdd#branch
+source saves.cir
+remcirc
+save $bench_saves
+
 * DC OPERATING POINT
 op
 let icc_op = -vcc#branch

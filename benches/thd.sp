@@ -9,6 +9,13 @@ vstimn stimn mid dc 0 sin(0 -0.05 1g)
 .include benches/lib/code_search.ctl
 
 .control
+* SAVED VECTORS
+* Only what the post script and the measures read, found from the netlist as simulated.
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn inp inn
+source saves.cir
+remcirc
+save $bench_saves
+
 * Amplitude for 1.0 Vpp,d: a first guess from the DC gain, then two transient corrections.
 alter vinp dc = 0.01
 alter vinn dc = -0.01

@@ -44,6 +44,13 @@ adac [code0_d code1_d code2_d code3_d code4_d done_d busy_d] [code0 code1 code2 
 cdone done 0 5f
 
 .control
+* SAVED VECTORS
+* Only what the post script and the measures read, found from the netlist as simulated.
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn code0 code1 code2 code3 code4
+source saves.cir
+remcirc
+save $bench_saves
+
 tran 10p 380n 0 20p
 write trim_tran.raw
 let vod = v(outp) - v(outn)

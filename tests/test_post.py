@@ -14,6 +14,7 @@ import logfigures  # noqa: E402
 import netlist  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
+import saves  # noqa: E402
 import search  # noqa: E402
 import stress  # noqa: E402
 import thd  # noqa: E402
@@ -167,31 +168,100 @@ def test_steps_find_the_worst_step():
 
 
 # RAW FILES, NETLISTS AND DEVICE STRESS
+ROOT = os.path.abspath(os.path.join(HERE, ".."))
+THERMAL_V = 1.380649e-23 * 300.15 / 1.602176634e-19
+STANDIN_IS = 1e-16
+
+
+def vce_standin(collector_over_base, current):
+    """V_CE of a stand-in device with its emitter fed by a current source."""
+    return collector_over_base + THERMAL_V * np.log(current / STANDIN_IS)
+
+
 @pytest.fixture(scope="module")
 def stress_run(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("stress")
-    deck = os.path.join(HERE, "cases", "stress_divider.sp")
-    shutil.copy(deck, folder / "run.sp")
+    with open(os.path.join(HERE, "cases", "stress_units.sp")) as handle:
+        (folder / "run.sp").write_text(handle.read().replace("$ROOT", ROOT))
     subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
     return folder
 
 
-def test_stress_figures_known_values(stress_run):
-    devices = netlist.devices(str(stress_run / "run.sp"), (stress.BIPOLAR,) + stress.MOS)
-    assert sorted(name for _, name, _ in devices) == ["xamp.xq1", "xamp.xq2", "xdac.xoff", "xdac.xq", "xm"]
+@pytest.fixture(scope="module")
+def stress_devices(stress_run):
+    return netlist.devices(str(stress_run / "run.sp"), (stress.BIPOLAR,) + stress.MOS)
+
+
+def test_devices_found_by_model_with_emitters_and_whole_nets(stress_devices):
+    found = {device.name: device for device in stress_devices}
+    assert sorted(found) == ["xcore.xdac_xqm_0", "xcore.xdac_xqm_1", "xcore.xdac_xqm_2", "xcore.xdac_xqm_3",
+                             "xcore.xdac_xqm_4", "xcore.xdac_xqm_5", "xcore.xdac_xqm_6", "xcore.xdac_xqm_7",
+                             "xcore.xout_xqcasc", "xcore.xout_xqfollow", "xm"]
+    assert found["xcore.xout_xqcasc"].emitters == 2
+    assert found["xcore.xdac_xqm_7"].emitters == 8
+    assert found["xm"].emitters == 1
+    assert found["xcore.xdac_xqm_7"].nets["c"] == "xcore.tail__n1"
+    assert found["xcore.xdac_xqm_7"].roots["c"] == "tail"
+    assert found["xcore.xdac_xqm_0"].nets["e"] == "xcore.xdac_em_0"
+    assert found["xcore.xdac_xqm_0"].nets["bn"] is None
+
+
+def test_dac_units_share_the_tail(stress_devices):
+    names = sorted(device.name for device in stress.dac_units(stress_devices))
+    assert names == [f"xcore.xdac_xqm_{unit}" for unit in range(8)]
+    assert sorted(device.name for device in stress.dac_units(stress_devices[::-1])) == names
+
+
+def test_dac_units_need_one_shared_tail(stress_devices):
+    few = [device for device in stress_devices if not device.name.startswith("xcore.xdac_xqm_") or
+           device.name.endswith(("_0", "_1", "_2"))]
+    with pytest.raises(netlist.NetlistError):
+        stress.dac_units(few)
+
+
+def test_rating_follows_the_line_between_the_kit_points():
+    assert stress.rating_a(0.5) == pytest.approx(1.5e-3)
+    assert stress.rating_a(2.0) == pytest.approx(3.0e-3)
+    assert stress.rating_a(1.25) == pytest.approx(2.25e-3)
+    assert stress.rating_a(0.3) == pytest.approx(1.3e-3)
+    assert stress.rating_a(-0.4) == pytest.approx(1.0e-3)
+    assert stress.rating_a(2.6) == pytest.approx(3.0e-3)
+
+
+def test_stress_figures_known_values(stress_run, stress_devices):
     plot = rawfile.last(str(stress_run / "stress_case.raw"), "transient")
-    figures = stress.figures(plot, devices, dac_block="xdac")
-    # top peaks at 3 V; xq1 sees it all, xq2 a third of it, the conducting DAC device the
-    # node 'low'; the DAC device with its base at 0.3 V sits near 0 V and must not count
-    assert figures["vce_peak_v"][0] == pytest.approx(3.0, rel=1e-3)
-    assert figures["vce_peak_v"][1] == "xamp.xq1"
-    shunt = 1.0 / (1.0 / 1000.0 + 1.0 / 100010.0)
-    low_node = 1.0 * shunt / (2000.0 + shunt)
-    assert figures["dac_vce_min_v"][0] == pytest.approx(low_node, rel=2e-3)
-    assert figures["dac_vce_min_v"][1] == "xdac.xq"
-    assert figures["mos_vmax_v"][0] == pytest.approx(3.0, rel=1e-3)
+    for devices in (stress_devices, stress_devices[::-1]):
+        figures = stress.figures(plot, devices)
+        # The collector source of xout_xqcasc rises to 1.9 V, 1.0 V over its base.
+        assert figures["vce_peak_v"][0] == pytest.approx(vce_standin(1.0, 5e-3), abs=2e-3)
+        assert figures["vce_peak_v"][1] == "xcore.xout_xqcasc"
+        # 5 mA over Nx=2, taken at the lowest V_CE, where the rating is lowest.
+        vce = vce_standin(0.2, 5e-3)
+        assert figures["ic_rating_pct"][0] == pytest.approx(100 * 2.5e-3 / stress.rating_a(vce), rel=2e-3)
+        assert figures["ic_rating_pct"][1] == "xcore.xout_xqcasc"
+        # Unit 5 floats and unit 6 carries 3.75 uA an emitter: neither conducts. Unit 7,
+        # on a piece of the tail, conducts the least and so sits lowest.
+        assert figures["dac_vce_min_v"][0] == pytest.approx(vce_standin(0.1, 0.05e-3), abs=2e-3)
+        assert figures["dac_vce_min_v"][1] == "xcore.xdac_xqm_7"
+        assert figures["mos_vmax_v"][0] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_power_figures_leave_the_dac_out(stress_run, stress_devices):
+    plot = rawfile.last(str(stress_run / "stress_case.raw"), "transient")
+    assert "dac_vce_min_v" not in stress.figures(plot, stress_devices, dac=False)
+
+
+def test_raw_holds_only_the_saved_vectors(stress_run, stress_devices):
+    plot = rawfile.last(str(stress_run / "stress_case.raw"), "transient")
+    wanted = saves.save_list(str(stress_run / "run.sp"), ["top"])
+    assert len(plot.names) == len(wanted) + 1
+    assert "i(@q.xcore.xdac_xqm_7.qnpn13g2[ie])" in plot
+    assert "i(@q.xcore.xout_xqcasc.qnpn13g2[ie])" not in plot
+    assert "v(bias)" not in plot
+    text = saves.command_file(wanted)
+    assert text.splitlines()[2].startswith("set bench_saves = ( top ")
 
 
 def test_truncated_raw_fails(stress_run, tmp_path):
@@ -204,10 +274,30 @@ def test_truncated_raw_fails(stress_run, tmp_path):
         rawfile.last(str(stress_run / "stress_case.raw"), "ac")
 
 
-def test_missing_net_fails(stress_run):
+def test_missing_net_or_current_fails(stress_run, stress_devices):
     plot = rawfile.last(str(stress_run / "stress_case.raw"))
-    devices = [("npn13g2", "xq", {"c": "nowhere", "b": None, "e": None, "bn": None})]
+    nowhere = netlist.Device("npn13g2", "xq", {"c": "nowhere", "b": None, "e": None, "bn": None}, 1,
+                             {"c": "nowhere", "b": None, "e": None, "bn": None})
     with pytest.raises(rawfile.RawError):
-        stress.figures(plot, devices)
+        stress.figures(plot, [nowhere], dac=False)
+    unsaved = [device._replace(name="xcore.xother") if device.name == "xcore.xout_xqcasc" else device
+               for device in stress_devices]
+    with pytest.raises(rawfile.RawError):
+        stress.figures(plot, unsaved)
     with pytest.raises(netlist.NetlistError):
         stress.figures(plot, [])
+
+
+def test_garbled_emitter_count_fails(tmp_path):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text("garbled\nxq c b e 0 npn13G2 Nx=eight\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(str(deck), (stress.BIPOLAR,))
+    deck.write_text("garbled\nxq c b e 0 npn13G2 Nx=2.5\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(str(deck), (stress.BIPOLAR,))
+
+
+def test_save_list_needs_a_deck(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        saves.save_list(str(tmp_path / "absent.sp"))

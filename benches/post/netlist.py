@@ -1,4 +1,5 @@
 """Flattens a SPICE deck far enough to find the kit devices and their nets."""
+import collections
 import os
 import re
 
@@ -8,6 +9,8 @@ class NetlistError(ValueError):
 
 
 GROUNDS = {"0", "gnd"}
+
+Device = collections.namedtuple("Device", "kind name nets emitters roots")
 
 
 def _lines(path, search, seen, deck=False):
@@ -86,41 +89,60 @@ def _instance(line):
     plain = [token for token in tokens if "=" not in token]
     if len(plain) < 3:
         raise NetlistError(f"short instance line: {line}")
-    return plain[0], plain[1:-1], plain[-1]
+    values = dict(token.split("=", 1) for token in tokens if "=" in token)
+    return plain[0], plain[1:-1], plain[-1], values
+
+
+def _emitters(values, name):
+    text = values.get("nx", "1").strip("{}'\"")
+    try:
+        count = float(text)
+    except ValueError:
+        raise NetlistError(f"{name}: Nx={text} is not a number") from None
+    if count < 1 or count != int(count):
+        raise NetlistError(f"{name}: Nx={text} is not a whole number of emitters")
+    return int(count)
 
 
 def devices(path, kinds, search=()):
-    """Every instance of a subcircuit in kinds, as (kind, path, {port: net}).
+    """Every instance of a subcircuit in kinds, as a Device.
 
-    Nets carry the names that ngspice gives them in a raw file (xdut.xout.tail),
-    and None for ground.
+    nets maps each port to the name that ngspice gives its node in a raw file
+    (xdut.xcore.tail), or None for ground. roots maps each port to the whole net, which
+    differs only on a piece of an extracted wire (tail__n3 is a piece of tail, and a piece
+    of a port's net belongs to the net outside). emitters is an npn13G2's Nx, else 1.
     """
     subckts, top = parse(path, search)
     kinds = {kind.lower() for kind in kinds}
     found = []
 
+    def resolve(node, prefix, mapping):
+        if node in mapping:
+            return mapping[node]
+        if node in GROUNDS:
+            return None, None
+        base = node.split("__")[0]
+        if base in mapping:
+            return prefix + node, mapping[base][1]
+        return prefix + node, None if base in GROUNDS else prefix + base
+
     def walk(lines, prefix, mapping):
         for line in lines:
-            name, nodes, model = _instance(line)
-            nets = []
-            for node in nodes:
-                if node in mapping:
-                    nets.append(mapping[node])
-                elif node in GROUNDS:
-                    nets.append(None)
-                else:
-                    nets.append(prefix + node)
+            name, nodes, model, values = _instance(line)
+            pairs = [resolve(node, prefix, mapping) for node in nodes]
             here = prefix + name
             if model in kinds:
                 ports = {"npn13g2": ["c", "b", "e", "bn"]}.get(model, ["d", "g", "s", "b"])
-                found.append((model, here, dict(zip(ports, nets))))
+                count = _emitters(values, here) if model == "npn13g2" else 1
+                found.append(Device(model, here, dict(zip(ports, [pair[0] for pair in pairs])), count,
+                                    dict(zip(ports, [pair[1] for pair in pairs]))))
                 continue
             if model not in subckts:
                 continue
             ports, body = subckts[model]
-            if len(ports) != len(nets):
-                raise NetlistError(f"{here}: {len(nets)} nodes for {len(ports)} ports of {model}")
-            walk(body, here + ".", dict(zip(ports, nets)))
+            if len(ports) != len(pairs):
+                raise NetlistError(f"{here}: {len(pairs)} nodes for {len(ports)} ports of {model}")
+            walk(body, here + ".", dict(zip(ports, pairs)))
 
     walk(top, "", {})
     return found

@@ -14,7 +14,6 @@ import search  # noqa: E402
 import stress  # noqa: E402
 import thd  # noqa: E402
 
-DAC = "xdut.xcore.xdac"
 EYE_START_S = 1e-9
 EYE_PERIODS = 2
 UNIT_S = 40e-12
@@ -34,7 +33,7 @@ def stress_figures(raws, dac=True):
     worst = {}
     for raw in raws:
         plot = rawfile.last(os.path.join(run, raw))
-        for name, (value, where) in stress.figures(plot, devices, DAC if dac else None).items():
+        for name, (value, where) in stress.figures(plot, devices, dac).items():
             keep_lower = name == "dac_vce_min_v"
             if name not in worst or (value < worst[name][0] if keep_lower else value > worst[name][0]):
                 worst[name] = (value, where)

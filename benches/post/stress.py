@@ -1,4 +1,5 @@
-"""Device stress figures of a run: peak npn13G2 V_CE, lowest DAC V_CE, highest lv-MOS voltage."""
+"""Device stress figures of a run: npn13G2 V_CE and current against rating, DAC headroom, lv-MOS voltage."""
+import collections
 import os
 import sys
 
@@ -9,7 +10,63 @@ import netlist  # noqa: E402
 
 BIPOLAR = "npn13g2"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-FORWARD_V = 0.6
+
+# A DAC unit counts as conducting while its emitter carries at least a fifth of the
+# 25 uA an emitter that every unit is designed for. An unswitched unit carries nA.
+CONDUCTING_A_PER_EMITTER = 5e-6
+FEWEST_DAC_UNITS = 8
+
+# CURRENT RATING
+# The kit's npn13G2 layout cell rates 3 mA an emitter at V_CE = 2 V and 1.5 mA at 0.5 V.
+# Between them the rating is taken as linear in V_CE. Below 0.5 V the same line is carried
+# on down to 1 mA at 0 V and held there, because the rating falls with V_CE and holding
+# 1.5 mA would flatter a device in quasi-saturation. Above 2 V it stays at 3 mA.
+RATING_POINTS_V = (0.5, 2.0)
+RATING_POINTS_A = (1.5e-3, 3.0e-3)
+RATING_FLOOR_A = 1.0e-3
+
+
+def rating_a(vce):
+    """Collector current rating per emitter at the given V_CE, in amperes."""
+    (v_low, v_high), (i_low, i_high) = RATING_POINTS_V, RATING_POINTS_A
+    slope = (i_high - i_low) / (v_high - v_low)
+    return np.clip(i_low + slope * (np.asarray(vce, dtype=float) - v_low), RATING_FLOOR_A, i_high)
+
+
+def current_vector(device, terminal):
+    """The raw-file name of an npn13G2's terminal current (the kit's subcircuit holds one Q)."""
+    return f"i(@q.{device.name}.qnpn13g2[{terminal}])"
+
+
+def dac_units(devices):
+    """The npn13G2 whose collectors share the output pair's tail, found as the collector net
+    that the most npn13G2 share. Pieces of an extracted net count as the net."""
+    bipolars = [device for device in devices if device.kind == BIPOLAR]
+    counts = collections.Counter(device.roots["c"] for device in bipolars)
+    counts.pop(None, None)
+    if not counts:
+        raise netlist.NetlistError("no npn13G2 in the netlist")
+    (tail, count), *others = counts.most_common()
+    if count < FEWEST_DAC_UNITS or (others and others[0][1] == count):
+        raise netlist.NetlistError(f"no collector net is shared by a DAC's units (most: {tail}, {count})")
+    return [device for device in bipolars if device.roots["c"] == tail]
+
+
+def vectors(devices, dac=True):
+    """Every vector that figures() reads, as ngspice names them for a save line."""
+    nets, currents = set(), []
+    for device in devices:
+        if device.kind == BIPOLAR:
+            nets.update((device.nets["c"], device.nets["e"]))
+            currents.append(current_vector(device, "ic"))
+        elif device.kind in MOS:
+            nets.update(device.nets[port] for port in ("d", "g", "s"))
+    if dac:
+        currents += [current_vector(device, "ie") for device in dac_units(devices)]
+    nets.discard(None)
+    if not currents:
+        raise netlist.NetlistError("no npn13G2 in the netlist")
+    return sorted(nets) + [name[2:-1] for name in currents]
 
 
 def _voltage(plot, net):
@@ -18,46 +75,48 @@ def _voltage(plot, net):
     return np.real(plot[f"v({net})"])
 
 
-def figures(plot, devices, dac_block=None):
-    """Peak V_CE over every npn13G2, the lowest V_CE of a conducting device inside dac_block,
-    the highest lv-MOS voltage."""
-    bipolars = [item for item in devices if item[0] == BIPOLAR]
+def figures(plot, devices, dac=True):
+    """Peak V_CE over every npn13G2, the peak of collector current per emitter over its rating,
+    the lowest V_CE of a conducting DAC unit, and the highest lv-MOS voltage, each with its device."""
+    bipolars = [device for device in devices if device.kind == BIPOLAR]
     if not bipolars:
         raise netlist.NetlistError("no npn13G2 in the netlist")
     result = {}
     peak, where = -np.inf, ""
-    for _, name, nets in bipolars:
-        vce = np.max(_voltage(plot, nets["c"]) - _voltage(plot, nets["e"]))
-        if vce > peak:
-            peak, where = vce, name
+    ratio, ratio_where = -np.inf, ""
+    for device in bipolars:
+        per_emitter = np.real(plot[current_vector(device, "ic")]) / device.emitters
+        vce = np.broadcast_to(_voltage(plot, device.nets["c"]) - _voltage(plot, device.nets["e"]),
+                              per_emitter.shape)
+        if np.max(vce) > peak:
+            peak, where = np.max(vce), device.name
+        share = np.max(per_emitter / rating_a(vce))
+        if share > ratio:
+            ratio, ratio_where = share, device.name
     result["vce_peak_v"] = (peak, where)
-    if dac_block:
-        # Switched-off units have floating emitters and meaningless V_CE, so only
-        # instants with the base-emitter junction forward (V_BE >= 0.6 V) count.
-        inside = [item for item in bipolars if f".{dac_block}." in f".{item[1]}"]
-        if not inside:
-            raise netlist.NetlistError(f"no npn13G2 under {dac_block}")
+    result["ic_rating_pct"] = (100 * ratio, ratio_where)
+
+    if dac:
         low, where = np.inf, ""
-        for _, name, nets in inside:
-            emitter = _voltage(plot, nets["e"])
-            vbe = _voltage(plot, nets["b"]) - emitter
-            vce = _voltage(plot, nets["c"]) - emitter
-            conducting = np.broadcast_to(vbe >= FORWARD_V, np.shape(vce))
-            if np.any(conducting):
-                value = np.min(np.broadcast_to(vce, conducting.shape)[conducting])
-                if value < low:
-                    low, where = value, name
+        for device in dac_units(devices):
+            emitter = _voltage(plot, device.nets["e"])
+            vce = _voltage(plot, device.nets["c"]) - emitter
+            conducting = -np.real(plot[current_vector(device, "ie")]) / device.emitters >= CONDUCTING_A_PER_EMITTER
+            vce = np.broadcast_to(vce, conducting.shape)
+            if np.any(conducting) and np.min(vce[conducting]) < low:
+                low, where = np.min(vce[conducting]), device.name
         if where == "":
-            raise netlist.NetlistError(f"no npn13G2 under {dac_block} is forward biased")
+            raise netlist.NetlistError("no DAC unit conducts")
         result["dac_vce_min_v"] = (low, where)
-    mos = [item for item in devices if item[0] in MOS]
+
+    mos = [device for device in devices if device.kind in MOS]
     if mos:
         high, where = -np.inf, ""
-        for _, name, nets in mos:
-            drain, gate, source = (_voltage(plot, nets[port]) for port in ("d", "g", "s"))
+        for device in mos:
+            drain, gate, source = (_voltage(plot, device.nets[port]) for port in ("d", "g", "s"))
             stress = max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)),
                          np.max(np.abs(drain - source)))
             if stress > high:
-                high, where = stress, name
+                high, where = stress, device.name
         result["mos_vmax_v"] = (high, where)
     return result
