@@ -14,6 +14,7 @@ import logfigures  # noqa: E402
 import netlist  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
+import resistors  # noqa: E402
 import saves  # noqa: E402
 import search  # noqa: E402
 import stress  # noqa: E402
@@ -277,7 +278,7 @@ def test_truncated_raw_fails(stress_run, tmp_path):
 def test_missing_net_or_current_fails(stress_run, stress_devices):
     plot = rawfile.last(str(stress_run / "stress_case.raw"))
     nowhere = netlist.Device("npn13g2", "xq", {"c": "nowhere", "b": None, "e": None, "bn": None}, 1,
-                             {"c": "nowhere", "b": None, "e": None, "bn": None})
+                             {"c": "nowhere", "b": None, "e": None, "bn": None}, {})
     with pytest.raises(rawfile.RawError):
         stress.figures(plot, [nowhere], dac=False)
     unsaved = [device._replace(name="xcore.xother") if device.name == "xcore.xout_xqcasc" else device
@@ -301,3 +302,98 @@ def test_garbled_emitter_count_fails(tmp_path):
 def test_save_list_needs_a_deck(tmp_path):
     with pytest.raises(netlist.NetlistError):
         saves.save_list(str(tmp_path / "absent.sp"))
+
+
+# RESISTOR CURRENT
+def resistor(kind, name, width):
+    nets = {"a": "a", "b": "b", "bn": None}
+    return netlist.Device(kind, name, nets, 1, nets, {"w": width} if width else {})
+
+
+def resistor_plot(currents):
+    names = ["v-sweep"] + [f"v(n.{name}.nr1#flow(b_re1))" for name in currents]
+    return rawfile.Plot("DC transfer characteristic", names, np.array([[0.0] + list(currents.values())]))
+
+
+def test_spice_numbers():
+    assert netlist.number("6e-6") == pytest.approx(6e-6)
+    assert netlist.number("6u") == pytest.approx(6e-6)
+    assert netlist.number("1.27um") == pytest.approx(1.27e-6)
+    assert netlist.number("2meg") == pytest.approx(2e6)
+    with pytest.raises(netlist.NetlistError):
+        netlist.number("wide")
+
+
+def test_resistor_current_known_values_in_both_orders():
+    devices = [resistor("rppd", "xpre.xrtail", "6e-6"), resistor("rsil", "xterm.xr", "1u")]
+    plots = [resistor_plot({"xpre.xrtail": -7.3e-3, "xterm.xr": 1.0e-3}),
+             resistor_plot({"xpre.xrtail": 5.0e-3, "xterm.xr": -1.5e-3})]
+    for order in (devices, devices[::-1]):
+        for sequence in (plots, plots[::-1]):
+            rows, (worst, where) = resistors.figures(sequence, order)
+            assert worst == pytest.approx(100 * 7.3e-3 / 7.2e-3)
+            assert where == "xpre.xrtail"
+            assert {row[0]: row[2] for row in rows}["xterm.xr"] == pytest.approx(1.5e-3)
+    rows, (worst, where) = resistors.figures([resistor_plot({"xpre.xrtail": 3.0e-3, "xterm.xr": 1.6e-3})], devices)
+    assert worst == pytest.approx(80.0)
+    assert where == "xterm.xr"
+
+
+def test_resistor_current_needs_width_vector_and_plot():
+    plot = resistor_plot({"xpre.xrtail": 7.3e-3})
+    with pytest.raises(netlist.NetlistError):
+        resistors.figures([plot], [resistor("rppd", "xpre.xrtail", None)])
+    with pytest.raises(netlist.NetlistError):
+        resistors.figures([plot], [resistor("rppd", "xpre.xrtail", "six")])
+    with pytest.raises(rawfile.RawError):
+        resistors.figures([plot], [resistor("rppd", "xpre.xother", "6u")])
+    with pytest.raises(ValueError):
+        resistors.figures([], [resistor("rppd", "xpre.xrtail", "6u")])
+    with pytest.raises(netlist.NetlistError):
+        resistors.figures([plot], [])
+
+
+# EYE SETTLING
+def nrz_with_tail(amplitude, first, second, first_zero=None, delay=13e-12):
+    """NRZ whose first and second bits after a transition fall short by the given volts."""
+    bits = np.array(prbs.prbs7(254))
+    run = np.ones(bits.size, dtype=int)
+    for k in range(1, bits.size):
+        run[k] = run[k - 1] + 1 if bits[k] == bits[k - 1] else 1
+    time = np.arange(0, START + 260 * UNIT, UNIT / 40)
+    index = np.clip(np.floor((time - START - delay) / UNIT).astype(int), 0, 253)
+    sign = 2 * bits[index] - 1
+    short_first = np.where(bits[index] == 1, first, first if first_zero is None else first_zero)
+    signal = sign * (amplitude - short_first * (run[index] == 1) - second * (run[index] == 2))
+    return time, signal, list(bits), delay + UNIT / 2
+
+
+def test_settling_known_shortfall():
+    time, signal, bits, delay = nrz_with_tail(0.75, 0.045, 0.0225)
+    first, second = eye.settling(time, signal, bits, UNIT, START, delay)
+    assert first == pytest.approx(6.0, abs=1e-6)
+    assert second == pytest.approx(3.0, abs=1e-6)
+
+
+def test_settling_takes_the_worse_level_in_both_orders():
+    for ones, zeros in ((0.045, 0.015), (0.015, 0.045)):
+        time, signal, bits, delay = nrz_with_tail(0.75, ones, 0.0, first_zero=zeros)
+        first, second = eye.settling(time, signal, bits, UNIT, START, delay)
+        assert first == pytest.approx(6.0, abs=1e-6)
+        assert second == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settling_overshoot_is_negative():
+    time, signal, bits, delay = nrz_with_tail(0.75, -0.03, 0.0)
+    first, _ = eye.settling(time, signal, bits, UNIT, START, delay)
+    assert first == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_settling_rejects_short_or_garbled_record():
+    time, signal, bits, delay = nrz_with_tail(0.75, 0.045, 0.0225)
+    with pytest.raises(ValueError):
+        eye.settling(time[:400], signal[:400], bits, UNIT, START, delay)
+    with pytest.raises(ValueError):
+        eye.settling(time, signal[:-1], bits, UNIT, START, delay)
+    with pytest.raises(ValueError):
+        eye.settling(time[::-1], signal, bits, UNIT, START, delay)

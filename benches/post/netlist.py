@@ -9,8 +9,10 @@ class NetlistError(ValueError):
 
 
 GROUNDS = {"0", "gnd"}
+PORTS = {"npn13g2": ["c", "b", "e", "bn"], "rppd": ["a", "b", "bn"], "rsil": ["a", "b", "bn"]}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-Device = collections.namedtuple("Device", "kind name nets emitters roots")
+Device = collections.namedtuple("Device", "kind name nets emitters roots values")
 
 
 def _lines(path, search, seen, deck=False):
@@ -93,6 +95,14 @@ def _instance(line):
     return plain[0], plain[1:-1], plain[-1], values
 
 
+def number(text):
+    """A SPICE number such as 6e-6, 6u or 1.27um."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
 def _emitters(values, name):
     text = values.get("nx", "1").strip("{}'\"")
     try:
@@ -132,10 +142,10 @@ def devices(path, kinds, search=()):
             pairs = [resolve(node, prefix, mapping) for node in nodes]
             here = prefix + name
             if model in kinds:
-                ports = {"npn13g2": ["c", "b", "e", "bn"]}.get(model, ["d", "g", "s", "b"])
+                ports = PORTS.get(model, ["d", "g", "s", "b"])
                 count = _emitters(values, here) if model == "npn13g2" else 1
                 found.append(Device(model, here, dict(zip(ports, [pair[0] for pair in pairs])), count,
-                                    dict(zip(ports, [pair[1] for pair in pairs]))))
+                                    dict(zip(ports, [pair[1] for pair in pairs])), values))
                 continue
             if model not in subckts:
                 continue

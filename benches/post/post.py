@@ -10,6 +10,7 @@ import logfigures  # noqa: E402
 import netlist  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
+import resistors  # noqa: E402
 import search  # noqa: E402
 import stress  # noqa: E402
 import thd  # noqa: E402
@@ -72,6 +73,9 @@ def run_eye():
     print(f"opening_v = {value:.4f}")
     print(f"opening_pct = {100 * value / swing:.2f}")
     print(f"sample_delay_ps = {delay * 1e12:.1f}")
+    first, second = eye.settling(time, signal, bits, UNIT_S, EYE_START_S, delay)
+    print(f"settling_first_bit_pct = {first:.2f}")
+    print(f"settling_second_bit_pct = {second:.2f}")
 
 
 def run_power():
@@ -125,8 +129,19 @@ def run_dac():
     print(f"swing_max_vppd = {max(settled.values()):.4f}")
 
 
+def run_resistors():
+    run = folder()
+    devices = netlist.devices(os.path.join(run, "run.sp"), tuple(resistors.AMPERES_PER_METRE), search=[run, os.getcwd()])
+    plots = [rawfile.last(os.path.join(run, f"resistors_{case}.raw"), "dc") for case in ("plus", "minus", "zero")]
+    rows, (worst, where) = resistors.figures(plots, devices)
+    for name, width, current, rating in sorted(rows, key=lambda row: -row[2] / row[3]):
+        print(f"# {name}: w {width * 1e6:.2f} um, {current * 1e3:.3f} mA of {rating * 1e3:.2f} mA")
+    print(f"resistor_current_pct = {worst:.2f}")
+    print(f"# resistor_current_pct at {where}")
+
+
 BENCHES = {"ac": run_ac, "thd": run_thd, "eye": run_eye, "power": run_power,
-           "trim": run_trim, "dac": run_dac}
+           "trim": run_trim, "dac": run_dac, "resistors": run_resistors}
 
 
 def main(argv=None):
