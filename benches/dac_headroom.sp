@@ -36,14 +36,14 @@ save xcore.tail xcore.xdac.em_0 xcore.xdac.eh xcore.xdac.eb4_0
 + @q.xcore.xdac.xqm_0.qnpn13g2[ic] @q.xcore.xdac.xqh.qnpn13g2[ic] @q.xcore.xdac.xqb4_0.qnpn13g2[ic]
 dc vpp 1.9 2.7 2m
 
-* CURRENT AT 0.33 V AND AT 0.6 V
-* 0.33 V is the lowest that a conducting unit reaches in the trim bench at slow_cold,
-* during the code step after reset; 0.6 V is inside the model card's range.
+* CURRENT AT 0.3 V AND AT 0.6 V
+* A conducting unit reaches 0.33 V in the trim bench at slow_cold while a bit switches,
+* so 0.3 V leaves it a margin; 0.6 V is inside the model card's range.
 let vce = v(xcore.tail) - v(xcore.xdac.em_0)
 let current = @q.xcore.xdac.xqm_0.qnpn13g2[ic]
 let i_low = 0
 let i_high = 0
-meas dc i_low find current when vce = 0.33
+meas dc i_low find current when vce = 0.3
 meas dc i_high find current when vce = 0.6
 let change_xqm_0 = 100 * abs(i_high - i_low) / i_high
 echo "unit_current_change_xqm_0_pct = $&change_xqm_0"
@@ -52,7 +52,7 @@ let vce = v(xcore.tail) - v(xcore.xdac.eh)
 let current = @q.xcore.xdac.xqh.qnpn13g2[ic]
 let i_low = 0
 let i_high = 0
-meas dc i_low find current when vce = 0.33
+meas dc i_low find current when vce = 0.3
 meas dc i_high find current when vce = 0.6
 let change_xqh = 100 * abs(i_high - i_low) / i_high
 echo "unit_current_change_xqh_pct = $&change_xqh"
@@ -61,7 +61,7 @@ let vce = v(xcore.tail) - v(xcore.xdac.eb4_0)
 let current = @q.xcore.xdac.xqb4_0.qnpn13g2[ic]
 let i_low = 0
 let i_high = 0
-meas dc i_low find current when vce = 0.33
+meas dc i_low find current when vce = 0.3
 meas dc i_high find current when vce = 0.6
 let change_xqb4_0 = 100 * abs(i_high - i_low) / i_high
 echo "unit_current_change_xqb4_0_pct = $&change_xqb4_0"

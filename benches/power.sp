@@ -26,6 +26,7 @@ vstimn stimn mid dc 0
 .control
 * SAVED VECTORS
 * Only what the post script and the measures read, found from the netlist as simulated.
+* reset drops the save list, so it is given again after each one.
 shell python3 $ROOT/benches/post/saves.py run.sp saves.cir --no-dac vcc vdd vcc#branch vdd#branch
 source saves.cir
 remcirc
@@ -59,6 +60,7 @@ write power_1.raw
 * ORDER 2: ibias absent
 alterparam bias_on = 0
 reset
+save $bench_saves
 tran 50p 400n 0 0.5n
 write power_2.raw
 
@@ -66,6 +68,7 @@ write power_2.raw
 alterparam bias_on = 1
 alterparam bias_delay = 100n
 reset
+save $bench_saves
 tran 50p 400n 0 0.5n
 meas tran icc_settled avg i(vcc) from = 250n to = 290n
 let error_pct = 100 * abs(-icc_settled - $icc_op) / $icc_op
@@ -78,6 +81,7 @@ write power_3.raw
 alterparam bias_delay = 0
 alterparam bias_early_off = 100n
 reset
+save $bench_saves
 tran 50p 400n 0 0.5n
 write power_4.raw
 
@@ -85,6 +89,7 @@ write power_4.raw
 alterparam bias_early_off = 0
 alterparam vdd_delay = 100n
 reset
+save $bench_saves
 tran 50p 400n 0 0.5n
 meas tran icc_settled avg i(vcc) from = 250n to = 290n
 let error_pct = 100 * abs(-icc_settled - $icc_op) / $icc_op
@@ -97,6 +102,7 @@ write power_5.raw
 alterparam vdd_delay = 0
 alterparam vcc_delay = 100n
 reset
+save $bench_saves
 tran 50p 400n 0 0.5n
 meas tran icc_settled avg i(vcc) from = 250n to = 290n
 let error_pct = 100 * abs(-icc_settled - $icc_op) / $icc_op

@@ -197,9 +197,8 @@ def stress_devices(stress_run):
 
 def test_devices_found_by_model_with_emitters_and_whole_nets(stress_devices):
     found = {device.name: device for device in stress_devices}
-    assert sorted(found) == ["xcore.xdac_xqm_0", "xcore.xdac_xqm_1", "xcore.xdac_xqm_2", "xcore.xdac_xqm_3",
-                             "xcore.xdac_xqm_4", "xcore.xdac_xqm_5", "xcore.xdac_xqm_6", "xcore.xdac_xqm_7",
-                             "xcore.xout_xqcasc", "xcore.xout_xqfollow", "xm"]
+    assert sorted(found) == [f"xcore.xdac_xqm_{unit}" for unit in range(9)] + ["xcore.xout_xqcasc",
+                                                                              "xcore.xout_xqfollow", "xm"]
     assert found["xcore.xout_xqcasc"].emitters == 2
     assert found["xcore.xdac_xqm_7"].emitters == 8
     assert found["xm"].emitters == 1
@@ -211,7 +210,7 @@ def test_devices_found_by_model_with_emitters_and_whole_nets(stress_devices):
 
 def test_dac_units_share_the_tail(stress_devices):
     names = sorted(device.name for device in stress.dac_units(stress_devices))
-    assert names == [f"xcore.xdac_xqm_{unit}" for unit in range(8)]
+    assert names == [f"xcore.xdac_xqm_{unit}" for unit in range(9)]
     assert sorted(device.name for device in stress.dac_units(stress_devices[::-1])) == names
 
 
@@ -242,8 +241,9 @@ def test_stress_figures_known_values(stress_run, stress_devices):
         vce = vce_standin(0.2, 5e-3)
         assert figures["ic_rating_pct"][0] == pytest.approx(100 * 2.5e-3 / stress.rating_a(vce), rel=2e-3)
         assert figures["ic_rating_pct"][1] == "xcore.xout_xqcasc"
-        # Unit 5 floats and unit 6 carries 3.75 uA an emitter: neither conducts. Unit 7,
-        # on a piece of the tail, conducts the least and so sits lowest.
+        # Unit 5 floats and unit 6 carries 3.75 uA an emitter: neither conducts. Unit 8 is
+        # saturated, its emitter current starved of collector current: it does not count
+        # either. Unit 7, on a piece of the tail, conducts the least and so sits lowest.
         assert figures["dac_vce_min_v"][0] == pytest.approx(vce_standin(0.1, 0.05e-3), abs=2e-3)
         assert figures["dac_vce_min_v"][1] == "xcore.xdac_xqm_7"
         assert figures["mos_vmax_v"][0] == pytest.approx(3.0, rel=1e-3)
@@ -263,6 +263,15 @@ def test_raw_holds_only_the_saved_vectors(stress_run, stress_devices):
     assert "v(bias)" not in plot
     text = saves.command_file(wanted)
     assert text.splitlines()[2].startswith("set bench_saves = ( top ")
+
+
+def test_save_file_from_the_command_line(stress_run, tmp_path):
+    output = tmp_path / "saves.cir"
+    assert saves.main([str(stress_run / "run.sp"), str(output), "--no-dac", "top", "gate"]) == 0
+    text = output.read_text()
+    assert "set bench_saves = ( top gate " in text
+    assert "[ie]" not in text
+    assert "@q.xcore.xout_xqcasc.qnpn13g2[ic]" in text
 
 
 def test_truncated_raw_fails(stress_run, tmp_path):
@@ -397,3 +406,4 @@ def test_settling_rejects_short_or_garbled_record():
         eye.settling(time, signal[:-1], bits, UNIT, START, delay)
     with pytest.raises(ValueError):
         eye.settling(time[::-1], signal, bits, UNIT, START, delay)
+

@@ -27,7 +27,7 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--no-dac", action="store_true")
     parser.add_argument("vectors", nargs="*")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     names = save_list(args.deck, args.vectors, not args.no_dac, search=[os.getcwd()])
     with open(args.output, "w") as handle:
         handle.write(command_file(names))

@@ -11,8 +11,10 @@ import netlist  # noqa: E402
 BIPOLAR = "npn13g2"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-# A DAC unit counts as conducting while its emitter carries at least a fifth of the
-# 25 uA an emitter that every unit is designed for. An unswitched unit carries nA.
+# A DAC unit counts as conducting while its emitter and its collector each carry at least
+# a fifth of the 25 uA an emitter that every unit is designed for. A unit whose switch is
+# off carries nA, and one being switched off still draws emitter current to charge its
+# emitter node while its collector current reverses, so the emitter alone is not enough.
 CONDUCTING_A_PER_EMITTER = 5e-6
 FEWEST_DAC_UNITS = 8
 
@@ -101,7 +103,9 @@ def figures(plot, devices, dac=True):
         for device in dac_units(devices):
             emitter = _voltage(plot, device.nets["e"])
             vce = _voltage(plot, device.nets["c"]) - emitter
-            conducting = -np.real(plot[current_vector(device, "ie")]) / device.emitters >= CONDUCTING_A_PER_EMITTER
+            emitter_current = -np.real(plot[current_vector(device, "ie")]) / device.emitters
+            collector_current = np.real(plot[current_vector(device, "ic")]) / device.emitters
+            conducting = np.minimum(emitter_current, collector_current) >= CONDUCTING_A_PER_EMITTER
             vce = np.broadcast_to(vce, conducting.shape)
             if np.any(conducting) and np.min(vce[conducting]) < low:
                 low, where = np.min(vce[conducting]), device.name

@@ -19,7 +19,9 @@ Xdac_xqm_4 tail bias xdac_em_4 0 npn13G2 nx=8
 Xdac_xqm_5 tail bias xdac_em_5 0 npn13G2 nx=8
 Xdac_xqm_6 tail bias xdac_em_6 0 npn13G2 nx=8
 Xdac_xqm_7 tail__n1 bias xdac_em_7 0 npn13G2 nx=8
+Xdac_xqm_8 tail__n2 bias xdac_em_8 0 npn13G2 nx=8
 rpiece tail tail__n1 0.01
+rstarved tail tail__n2 1meg
 iu0 xdac_em_0 0 dc 0.2m
 iu1 xdac_em_1 0 dc 0.2m
 iu2 xdac_em_2 0 dc 0.2m
@@ -28,6 +30,7 @@ iu4 xdac_em_4 0 dc 0.1m
 ru5 xdac_em_5 0 1g
 iu6 xdac_em_6 0 dc 0.03m
 iu7 xdac_em_7 0 dc 0.05m
+iu8 xdac_em_8 0 dc 0.2m
 
 Xout_xqcasc high bias xout_em 0 npn13G2 Nx=2
 iout xout_em 0 dc 5m
