@@ -6,12 +6,13 @@ xrtermn vcc outn vss rppd w=30u l=5.5u
 
 * CASCODES
 * The bp side drives outn, so outp is the high side when bp is high.
-* 16 emitters a side keep code 31 (18.3 mA) at 1.15 mA an emitter, inside the kit's
-* rating of 1.5 mA an emitter at V_CE = 0.5 V.
-xqcascp1 outn vcasc emp vss npn13G2 Nx=8
-xqcascp2 outn vcasc emp vss npn13G2 Nx=8
-xqcascn1 outp vcasc emn vss npn13G2 Nx=8
-xqcascn2 outp vcasc emn vss npn13G2 Nx=8
+* 20 emitters a side, because the first bit after a balanced input recharges the tail
+* through the conducting cascode. At fast_hot that gave 20.4 mA at V_CE = 0.28 V, which
+* 16 emitters carried at the very edge of the kit's rating.
+xqcascp1 outn vcasc emp vss npn13G2 Nx=10
+xqcascp2 outn vcasc emp vss npn13G2 Nx=10
+xqcascn1 outp vcasc emn vss npn13G2 Nx=10
+xqcascn2 outp vcasc emn vss npn13G2 Nx=10
 
 * INPUT PAIR
 xqinp1 emp bp ep1 vss npn13G2 Nx=10    ; 0.75 mA per emitter at full steering
