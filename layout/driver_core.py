@@ -456,19 +456,27 @@ HEADER = (ARRAY_TOP + 4.0, ARRAY_TOP + 14.0)          # tail, 10 um of Metal4
 rect("M4", AXIS - 5.0, HEADER[0], TAIL_BUS[1], HEADER[1])
 FOLLOWER_VSS = (ARRAY_TOP + 18.0, ARRAY_TOP + 22.0)    # followers' own return, TopMetal1
 Y_COL = ARRAY_TOP + 30.0
-Y_TAIL = (Y_COL + 14.0, Y_COL + 16.2)
+Y_TAIL = (Y_COL + 12.6, Y_COL + 16.2)                 # meets the peaking capacitors' Metal5 plates
 Y_R = Y_COL + 17.6
 Y_P = Y_R + 5.7
 Y_C = Y_P + 9.0
-Y_B = (Y_C + 5.0, Y_C + 15.0)                          # outp and outn, 10 um each
-Y_T = Y_B[1] + 3.0
 TERM = size("xrtermp")
-Y_VCC = (Y_T + TERM["l"] + 0.13, Y_T + TERM["l"] + 10.13)   # TopMetal2, 160 mA
-PAIR_X = (4.0, 28.35)
-CASC_X = (4.0, 24.65)
-FOLLOWER_X = (56.0, 69.25)
+# The back-termination sits just clear of the cascodes' substrate rings, so the output node
+# is one short Metal1 plate from the cascode collectors to the resistor head.
+Y_T = Y_C + 4.7
+Y_VCC = (Y_T + TERM["l"] + 0.13, Y_T + TERM["l"] + 10.13)   # TopMetal2, 40 mA
 PIN_X = 80.0
-OUT_PIN_X = 42.0                                       # output pins just past the cascodes
+DEG_HEAD_TOP = Y_P - 1.26 - 0.62                       # wide-metal space below the pair's base bar
+
+
+def ring_right(nx):
+    return 1.5 + 1.85 * nx
+
+
+PAIR_X = (4.0, 4.0 + 3.35 + ring_right(size("xqinp1")["Nx"]) + 1.0)
+CASC_X = (4.0, 4.0 + 3.35 + ring_right(size("xqcascp1")["Nx"]) + 1.0)
+VCASC_X = CASC_X[1] + ring_right(size("xqcascp1")["Nx"]) + 0.5
+FOLLOWER_X = (56.0, 69.25)
 
 pair = size("xqinp1")["Nx"]
 casc = size("xqcascp1")["Nx"]
@@ -504,15 +512,28 @@ def emitter_plate(draw, draw_cuts, a, y, nx, bottom):
 for side in (1, -1):
     draw, draw_cuts, draw_stack, draw_place = mirrored(side)
 
-    # cascodes: collectors up to the output bus, emitters down to the pair collectors
+    # cascodes: emitters down to the pair collectors
     for a in CASC_X:
         draw_place("npn13G2", {"Nx": casc}, a, Y_C)
-        collector_plate(draw, draw_cuts, a, Y_C, casc, Y_B[1])
         emitter_plate(draw, draw_cuts, a, Y_C, casc, Y_P + 1.02)
-    draw("M4", CASC_X[0] - 0.925, Y_C + 1.02, CASC_X[1] + emitter_end(casc), Y_B[1])
     draw("M4", PAIR_X[0] - 0.925, Y_P + 1.02, PAIR_X[1] + emitter_end(pair), Y_C + 0.4)
-    draw("M1", CASC_X[0] - 0.975, Y_C - 1.26, 49.0, Y_C - 1.02)
-    draw_stack(47.0, Y_C - 1.6, 49.0, Y_C + 0.4, "M1", "M5")
+    draw("M1", CASC_X[0] - 0.975, Y_C - 1.26, VCASC_X + 2.0, Y_C - 1.02)
+    draw_stack(VCASC_X, Y_C - 1.6, VCASC_X + 2.0, Y_C + 0.4, "M1", "M5")
+
+    # Output node: the collectors and the back-termination's lower head share one Metal1
+    # plate. No strip of it runs beside the emitter plates, which cost 16 fF to the emitter
+    # node when the collectors were lifted to Metal4 there.
+    out_left = CASC_X[0] - 0.925
+    out_right = CASC_X[1] + emitter_end(casc)
+    term_x = (out_left + out_right - TERM["w"]) / 2
+    draw("M1", out_left, Y_C + 1.02, out_right, Y_T - 0.13)
+    draw_place("rppd", {"w": TERM["w"], "l": TERM["l"]}, term_x, Y_T)
+    draw_stack(term_x + 0.02, Y_VCC[0], term_x + TERM["w"] - 0.02, Y_VCC[0] + 2.4, "M1", "TM2")
+
+    # output pin on TopMetal1 at the outer end of the plate
+    draw_stack(out_right - 5.0, Y_C + 1.02, out_right, Y_T - 0.13, "M1", "TM1")
+    net = "outp" if side > 0 else "outn"
+    top.shapes(layout.layer(LAYER["TM1"], 25)).insert(db.DText(net, AXIS + side * (out_right - 2.5), (Y_C + Y_T) / 2))
 
     # input pair: each device's emitter goes down on Metal2 straight onto its resistor
     for a in PAIR_X:
@@ -520,9 +541,9 @@ for side in (1, -1):
         collector_plate(draw, draw_cuts, a, Y_P, pair, Y_C + 0.4)
         x0 = a - 1.7
         draw_place("rppd", {"w": deg["w"], "l": deg["l"]}, x0, Y_R, db.DTrans.M0)
-        draw("M1", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, Y_R + 2.3)
-        draw_cuts("V1", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, Y_R + 2.3)
-        draw("M2", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, Y_R + 2.3)
+        draw("M1", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, DEG_HEAD_TOP)
+        draw_cuts("V1", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, DEG_HEAD_TOP)
+        draw("M2", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, DEG_HEAD_TOP)
         draw("M2", a - 0.925, Y_R + 0.13, a + emitter_end(pair), Y_P - 0.785)
         draw("M1", x0 + 0.02, Y_TAIL[0], x0 + deg["w"] - 0.02, Y_R - 1.4)
         draw_cuts("V1", x0 + 0.02, Y_TAIL[0], x0 + deg["w"] - 0.02, Y_R - 1.4)
@@ -555,49 +576,9 @@ for side in (1, -1):
     draw_place("ptap1", {}, 68.0, rb_low - 1.5)
     draw("M1", 66.9, rb_low - 1.5, 68.7, rb_low - 0.7)
 
-    # cascode collectors onto the output buses, mirrored
-    draw("M3", 17.0, Y_B[0], 38.5, Y_B[1])
-    draw_cuts("V3", 17.0, Y_B[0], 38.5, Y_B[1])
-    if side > 0:
-        cuts("V2", AXIS + 17.0, Y_B[0], AXIS + 38.5, Y_B[1])
 
-# BACK-TERMINATIONS
-# Each 30 um resistor is two 15 um fingers in parallel, interleaved n p n p. vcc comes in on
-# top; outn leaves on Metal3 and outp on Metal2 below, so the two buses can cross.
+# TAIL, SUPPLIES AND INPUT PINS
 
-finger_w = TERM["w"] / 2
-finger_x = [(k - 2) * (finger_w + 1.0) + 0.5 for k in range(4)]
-for x0, net in zip(finger_x, ("outn", "outp", "outn", "outp")):
-    w = finger_w
-    place("rppd", {"w": w, "l": TERM["l"]}, AXIS + x0, Y_T)
-    stack(AXIS + x0 + 0.02, Y_VCC[0], AXIS + x0 + w - 0.02, Y_VCC[0] + 2.4, "M1", "TM2")
-    rect("M1", AXIS + x0 + 0.02, Y_T - 2.3, AXIS + x0 + w - 0.02, Y_T - 0.13)
-    cuts("V1", AXIS + x0 + 0.02, Y_T - 2.3, AXIS + x0 + w - 0.02, Y_T - 0.13)
-    rect("M2", AXIS + x0 + 0.02, Y_T - 2.3, AXIS + x0 + w - 0.02, Y_T - 0.13)
-    if net == "outn":
-        cuts("V2", AXIS + x0 + 0.02, Y_T - 2.3, AXIS + x0 + w - 0.02, Y_T - 0.13)
-        rect("M3", AXIS + x0 + 0.02, Y_B[1] - 1.0, AXIS + x0 + w - 0.02, Y_T - 0.13)
-    else:
-        rect("M2", AXIS + x0 + 0.02, Y_B[0] + 2.0, AXIS + x0 + w - 0.02, Y_T - 0.13)
-
-rect("TM1", AXIS + finger_x[0] + 0.02, Y_VCC[0], AXIS + finger_x[3] + finger_w - 0.02, Y_VCC[0] + 2.4)
-
-
-# OUTPUT BUSES, TAIL AND SUPPLIES
-
-# Where the two buses run side by side each takes one half, so they do not overlap there
-# (35 fF from outp to outn when both were 10 um wide). Each half carries one finger, 9.15 mA.
-bus_end = finger_x[2] + finger_w - 0.02
-SPLIT = (Y_B[0] + 4.7, Y_B[0] + 5.3)
-rect("M3", AXIS - OUT_PIN_X, Y_B[0], AXIS - bus_end - 0.6, Y_B[1])  # outn, 10 um for 18.3 mA
-rect("M3", AXIS - bus_end - 0.6, SPLIT[1], AXIS + bus_end, Y_B[1])
-rect("M2", AXIS + bus_end + 0.6, Y_B[0], AXIS + OUT_PIN_X, Y_B[1])  # outp
-rect("M2", AXIS - bus_end, Y_B[0], AXIS + bus_end + 0.6, SPLIT[0])
-# outp takes its Via2 at the pin, outn at its fingers, so both paths hold one Via2 level.
-rect("M3", AXIS + OUT_PIN_X - 3.5, Y_B[0], AXIS + OUT_PIN_X, Y_B[1])
-cuts("V2", AXIS + OUT_PIN_X - 3.5, Y_B[0], AXIS + OUT_PIN_X, Y_B[1])
-label("M3", "outn", AXIS - OUT_PIN_X + 1.0, (Y_B[0] + Y_B[1]) / 2)
-label("M3", "outp", AXIS + OUT_PIN_X - 1.0, (Y_B[0] + Y_B[1]) / 2)
 label("M1", "pp", AXIS - PIN_X + 0.5, Y_P - 1.14)
 label("M1", "pn", AXIS + PIN_X - 0.5, Y_P - 1.14)
 
@@ -621,10 +602,11 @@ label("TM1", "vss", STAR_X + 4.0, ARRAY_TOP + 8.0)
 
 # vcc strap, TopMetal2 over the whole core
 rect("TM2", AXIS - PIN_X, Y_VCC[0], CB_X + 64.0, Y_VCC[1])
-label("TM2", "vcc", AXIS - PIN_X + 2.0, (Y_VCC[0] + Y_VCC[1]) / 2)
+# The vcc pin sits on the axis, so both back-termination paths start at the same point.
+label("TM2", "vcc", AXIS, (Y_VCC[0] + Y_VCC[1]) / 2)
 
 # vcasc across the column to the cascode bias
-rect("M5", AXIS - 49.0, Y_C - 1.6, CB_X - 3.0, Y_C + 0.4)
+rect("M5", AXIS - VCASC_X - 2.0, Y_C - 1.6, CB_X - 3.0, Y_C + 0.4)
 
 # CASCODE BIAS
 # The decoupling capacitor sits under the vcasc strap, its vcc plate taken up beside it.
