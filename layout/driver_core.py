@@ -151,29 +151,30 @@ def cell_origin(row, column):
     return X0 + column * CELL_W, Y0 + row * CELL_H
 
 
-def switch(x, y, width, fingers, gate_net, drain_y):
-    # A two-finger switch at Activ x..x+1.32 centred on y, sources to a vss stack on its right.
-    finger = width / fingers
-    place("nmos", {"w": width, "l": 0.13, "ng": str(fingers)}, x, y - finger / 2)
-    low, high = y - finger / 2, y + finger / 2
-    rect("M1", x + 0.535, drain_y - 0.25, x + 0.785, drain_y + 0.25)
-    cuts("V1", x + 0.535, drain_y - 0.25, x + 0.785, drain_y + 0.25, mx=0.03)
-    rect("M1", x + 0.07, low - 0.6, x + 0.23, low + 0.1)
-    rect("M1", x + 1.09, low - 0.6, x + 1.25, low + 0.1)
-    rect("M1", x + 0.07, low - 0.6, x + 1.25, low - 0.35)
-    rect("M1", x + 1.09, y - 4.6, x + 3.6, y - 1.0)
+def vss_tie(x, y):
     stack(x + 1.8, y - 4.6, x + 3.6, y - 2.8, "M1", "TM1")
     place("ptap1", {}, x + 2.2, y - 2.2)
+
+
+def switch(x, y, width, gate_net, drain_y):
+    # One finger, Activ x..x+0.81 centred on y, mirrored so that the drain faces the resistor
+    # on the left and the source the vss stack on the right. Every finger is a separate
+    # device in the extracted netlist.
+    place("nmos", {"w": width, "l": 0.13, "ng": "1"}, x + 0.81, y - width / 2, db.DTrans.M90)
+    high = y + width / 2
+    rect("M1", x + 0.02, drain_y - 0.25, x + 0.28, drain_y + 0.25)
+    cuts("V1", x + 0.02, drain_y - 0.25, x + 0.28, drain_y + 0.25, mx=0.035)
+    rect("M2", x + 0.02, drain_y - 0.25, x + 0.8, drain_y + 0.25)
+    rect("M1", x + 0.58, y - 4.6, x + 3.6, y - 1.0)
+    vss_tie(x, y)
     rect("POLY", x + 0.34, high + 0.18, x + 0.98, high + 0.5)
     rect("CONT", x + 0.58, high + 0.26, x + 0.74, high + 0.42)
     rect("M1", x + 0.43, high + 0.22, x + 0.89, high + 0.52)
     rect("V1", x + 0.565, high + 0.275, x + 0.755, high + 0.465)
     rect("M2", x + 0.43, high + 0.22, x + 0.89, high + 0.52)
-    if gate_net:
-        g1, g2 = gate_track(gate_net)
-        rect("M2", x + 0.5, high + 0.22, x + 0.8, y + g2)
-        cuts("V2", x + 0.5, y + g1, x + 0.8, y + g2, mx=0.055, my=0.105)
-    return high
+    g1, g2 = gate_track(gate_net)
+    rect("M2", x + 0.5, min(high + 0.22, y + g1), x + 0.8, max(high + 0.52, y + g2))
+    cuts("V2", x + 0.5, y + g1, x + 0.8, y + g2, mx=0.055, my=0.105)
 
 
 def unit(row, column, nx, res_w, width, gate_net, source_net, dummy=False):
@@ -181,19 +182,22 @@ def unit(row, column, nx, res_w, width, gate_net, source_net, dummy=False):
     emitter_end = 0.925 + 1.85 * (nx - 1)
     centre = 1.85 * (nx - 1) / 2
     place("npn13G2", {"Nx": nx}, ox, oy)
+    cuts("V1", ox - 0.9, oy + 1.02, ox + emitter_end - 0.025, oy + 1.46, my=0.05)
+    cuts("V1", ox + centre - 0.9, oy - 1.26, ox + centre + 0.9, oy - 1.02, my=0.025)
+    if dummy:
+        # Every terminal on vss, so LVS drops the dummy. It has no resistor and no switch:
+        # the extraction keeps both as devices, and their neighbours are 8 um or more away.
+        rect("M2", ox - 0.925, oy - 4.6, ox + 24.6, oy + 1.46)
+        rect("M1", ox + 22.8, oy - 4.6, ox + 24.6, oy - 1.0)
+        vss_tie(ox + 21.0, oy)
+        return
     place("rppd", {"w": res_w, "l": size("xrm_0")["l"]}, ox + 17.5, oy)
     length = size("xrm_0")["l"]
     rect("M2", ox + emitter_end - 0.5, oy - 0.785, ox + 17.5 + res_w - 0.02, oy + 0.77)
     cuts("V1", ox + 17.52, oy - 0.43, ox + 17.5 + res_w - 0.02, oy - 0.13, my=0.055)
     cuts("V1", ox + 17.52, oy + length + 0.13, ox + 17.5 + res_w - 0.02, oy + length + 0.43, my=0.055)
     rect("M2", ox + 17.52, oy + length + 0.08, ox + 21.785, oy + length + 0.48)
-    high = switch(ox + 21.0, oy, width, 2, None if dummy else gate_net, oy + length + 0.28)
-    cuts("V1", ox - 0.9, oy + 1.02, ox + emitter_end - 0.025, oy + 1.46, my=0.05)
-    cuts("V1", ox + centre - 0.9, oy - 1.26, ox + centre + 0.9, oy - 1.02, my=0.025)
-    if dummy:
-        # Every terminal on vss, so LVS drops the dummy.
-        rect("M2", ox - 0.925, oy - 4.6, ox + 24.6, high + 0.52)
-        return
+    switch(ox + 21.0, oy, width, gate_net, oy + length + 0.28)
     rect("M2", ox - 0.925, oy + 1.02, ox + emitter_end, oy + 1.46)
     rect("M2", ox + centre - 1.0, oy + 1.02, ox + centre + 1.0, oy + TAIL_TRACK[1])
     cuts("V2", ox + centre - 1.0, oy + TAIL_TRACK[0], ox + centre + 1.0, oy + TAIL_TRACK[1])
@@ -347,7 +351,7 @@ for string in range(4):
 cuts("V3", rx + 10.0, er_line[0], rx + 11.0, er_line[1])
 
 # reference switch, always on
-switch(rx + 26.0, ry5, size("xmr")["w"], 2, "vdd", ry5 - 0.95)
+switch(rx + 26.0, ry5, size("xmr")["w"], "vdd", ry5 - 0.95)
 rect("M2", rx + 26.5, sr_line[0], rx + 26.8, sr_line[1])
 rect("M2", rx + 26.535, ry5 - 1.2, rx + 26.8, ry5 - 0.7)
 cuts("V2", rx + 26.5, sr_line[0], rx + 26.8, sr_line[1], mx=0.055)
@@ -361,7 +365,9 @@ stack(minus_x, ry5 + 2.52, minus_x + 0.3, ry5 + 3.48, "M1", "M4")
 stack(plus_x, ry5 + 2.52, plus_x + 0.3, ry5 + 3.48, "M1", "M5")
 
 # start-up device: drain and gate on refc, sources on bias
-st = size("xmstart")
+# Drawn with two fingers where the schematic has four: LVS compares the merged width, and
+# every drawn finger is a separate device in the extracted netlist.
+st = dict(size("xmstart"), ng=2)
 sx, sy = rx + 44.5, ry5 - 2.5
 place("nmos", {"w": st["w"], "l": st["l"], "ng": str(st["ng"])}, sx, sy)
 finger = st["w"] / st["ng"]
@@ -378,11 +384,12 @@ for i in range(st["ng"]):
 rect("POLY", sx + 0.34, sy + finger + 0.18, sx + 0.34 + pitch * (st["ng"] - 1) + st["l"], sy + finger + 0.5)
 rect("M1", sx + 0.3, sy + finger + 0.22, sx + 0.34 + pitch * (st["ng"] - 1) + st["l"] + 0.05, sy + finger + 0.52)
 rect("M1", minus_x, sy + finger + 0.22, sx + 0.3, sy + finger + 0.52)
+rect("M1", minus_x, ry5 + 2.52, minus_x + 0.3, sy + finger + 0.52)
 rect("M1", sx + 0.07, sy - 0.6, sx + 0.07 + pitch * st["ng"] + 0.16, sy - 0.35)
-cuts("V1", sx + 1.5, sy - 0.6, sx + 2.4, sy - 0.35, my=0.03)
-rect("M2", sx + 1.5, sy - 0.6, sx + 2.4, sy - 0.35)
-rect("M2", sx + 1.6, ry5 + BIAS_TRACK[0], sx + 2.3, sy - 0.35)
-cuts("V2", sx + 1.6, ry5 + BIAS_TRACK[0], sx + 2.3, ry5 + BIAS_TRACK[1], my=0.105)
+cuts("V1", sx + 0.5, sy - 0.6, sx + 1.4, sy - 0.35, my=0.03)
+rect("M2", sx + 0.5, sy - 0.6, sx + 1.4, sy - 0.35)
+rect("M2", sx + 0.6, ry5 + BIAS_TRACK[0], sx + 1.3, sy - 0.35)
+cuts("V2", sx + 0.6, ry5 + BIAS_TRACK[0], sx + 1.3, ry5 + BIAS_TRACK[1], my=0.105)
 
 # BASE HELPER
 # The follower, its pull-down and the gate network sit left of the edge buses on the ibias
@@ -390,7 +397,7 @@ cuts("V2", sx + 1.6, ry5 + BIAS_TRACK[0], sx + 2.3, ry5 + BIAS_TRACK[1], my=0.10
 
 hx = ARRAY_LEFT - 14.0
 hy = ry5 - 4.0
-hp = size("xmhelp")
+hp = dict(size("xmhelp"), ng=4)                        # four 15 um fingers for the schematic's twelve
 hfinger = hp["w"] / hp["ng"]
 hpitch = hp["l"] + 0.38
 place("nmos", {"w": hp["w"], "l": hp["l"], "ng": str(hp["ng"])}, hx, hy)
@@ -408,8 +415,9 @@ for i in range(hp["ng"]):
     rect("CONT", gate + hp["l"] / 2 - 0.08, hy + hfinger + 0.26, gate + hp["l"] / 2 + 0.08, hy + hfinger + 0.42)
 rect("POLY", hx + 0.34, hy + hfinger + 0.18, hx + 0.34 + hpitch * (hp["ng"] - 1) + hp["l"], hy + hfinger + 0.5)
 rect("M1", hx - 2.0, hy + hfinger + 0.22, hx + 0.34 + hpitch * (hp["ng"] - 1) + hp["l"] + 0.05, hy + hfinger + 0.52)
-rect("M2", hx, hy + hfinger + 0.7, bus_x["vdd"] + 0.3, hy + hfinger + 1.2)
-stack(bus_x["vdd"] - 0.3, hy + hfinger + 0.7, bus_x["vdd"] + 0.3, hy + hfinger + 1.2, "M2", "M4")
+# vdd joins the drains where the row has no Metal3 track
+rect("M2", hx, hy + 5.7, bus_x["vdd"] + 0.3, hy + 6.2)
+stack(bus_x["vdd"] - 0.3, hy + 5.7, bus_x["vdd"] + 0.3, hy + 6.2, "M2", "M4")
 rect("M1", hx + 0.07, hy - 0.6, hend, hy - 0.35)
 rect("M1", hend - 0.3, hy - 2.2, hend + 1.0, hy - 0.1)
 cuts("V1", hend - 0.3, hy - 0.6, hend + 1.0, hy - 0.1)
