@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIG := signoff/aquel.toml
 
-.PHONY: all cosim stimulus test signoff check trim layout layout-png clean
+.PHONY: all cosim stimulus test signoff check trim layout layout-png layout-estimates clean
 
 all: cosim
 
@@ -28,6 +28,10 @@ build/gds/driver_core.gds: layout/driver_core.py circuit/level_shift.spice circu
 
 layout-png: build/gds/driver_core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/driver_core_png.py
+
+# Wire resistance, DAC return and current density of the drawn core, from its geometry.
+layout-estimates: build/gds/driver_core.gds
+	$(PYTHON) layout/estimates.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 
@@ -56,6 +57,9 @@ CUT = {"V1": (0.19, 0.29, 0.06), "V2": (0.19, 0.29, 0.06), "V3": (0.19, 0.29, 0.
 
 pcells = {}
 
+# Path geometry and cut counts for layout/estimates.py, written beside the GDS
+GEOMETRY = {"output": {}, "degeneration": [], "dac_units": [], "straps": {}, "arrays": {}}
+
 
 def place(name, params, x, y, trans=db.DTrans.R0):
     params = {key: (f"{val:g}u" if isinstance(val, float) else val) for key, val in params.items()}
@@ -87,15 +91,18 @@ def cuts(layer, x1, y1, x2, y2, mx=None, my=None):
             x = round(ox + i * (side + space), 3)
             y = round(oy + j * (side + space), 3)
             rect(layer, x, y, x + side, y + side)
-    return nx * ny
+    return nx, ny
 
 
 def stack(x1, y1, x2, y2, low, high):
     levels = METALS[METALS.index(low):METALS.index(high) + 1]
     for metal in levels:
         rect(metal, x1, y1, x2, y2)
+    counts = {}
     for metal in levels[:-1]:
-        cuts(VIA_ABOVE[metal], x1, y1, x2, y2)
+        nx, ny = cuts(VIA_ABOVE[metal], x1, y1, x2, y2)
+        counts[VIA_ABOVE[metal]] = nx * ny
+    return counts
 
 
 def label(layer, text, x, y):
@@ -108,10 +115,10 @@ def mirrored(side):
         rect(layer, AXIS + side * x1, y1, AXIS + side * x2, y2)
 
     def draw_cuts(layer, x1, y1, x2, y2, mx=None, my=None):
-        cuts(layer, AXIS + side * x1, y1, AXIS + side * x2, y2, mx, my)
+        return cuts(layer, AXIS + side * x1, y1, AXIS + side * x2, y2, mx, my)
 
     def draw_stack(x1, y1, x2, y2, low, high):
-        stack(AXIS + side * x1, y1, AXIS + side * x2, y2, low, high)
+        return stack(AXIS + side * x1, y1, AXIS + side * x2, y2, low, high)
 
     def draw_place(name, params, x, y, trans=db.DTrans.R0):
         flip = db.DTrans.M90 if side < 0 else db.DTrans.R0
@@ -152,7 +159,7 @@ def cell_origin(row, column):
 
 
 def vss_tie(x, y):
-    stack(x + 1.8, y - 4.6, x + 3.6, y - 2.8, "M1", "TM1")
+    GEOMETRY["arrays"]["DAC unit vss stack"] = stack(x + 1.8, y - 4.6, x + 3.6, y - 2.8, "M1", "TM1")
     place("ptap1", {}, x + 2.2, y - 2.2)
 
 
@@ -177,6 +184,12 @@ def switch(x, y, width, gate_net, drain_y):
     cuts("V2", x + 0.5, y + g1, x + 0.8, y + g2, mx=0.055, my=0.105)
 
 
+def group_of(gate_net, nx):
+    if gate_net == "vdd":
+        return "m" if nx == 8 else "h"
+    return "b" + gate_net[-1]
+
+
 def unit(row, column, nx, res_w, width, gate_net, source_net, dummy=False):
     ox, oy = cell_origin(row, column)
     emitter_end = 0.925 + 1.85 * (nx - 1)
@@ -198,6 +211,8 @@ def unit(row, column, nx, res_w, width, gate_net, source_net, dummy=False):
     cuts("V1", ox + 17.52, oy + length + 0.13, ox + 17.5 + res_w - 0.02, oy + length + 0.43, my=0.055)
     rect("M2", ox + 17.52, oy + length + 0.08, ox + 21.785, oy + length + 0.48)
     switch(ox + 21.0, oy, width, gate_net, oy + length + 0.28)
+    GEOMETRY["dac_units"].append({"group": group_of(gate_net, nx), "x": ox + 23.7, "y": oy - 3.7,
+                                  "ma": 0.2 * nx / 8})
     rect("M2", ox - 0.925, oy + 1.02, ox + emitter_end, oy + 1.46)
     rect("M2", ox + centre - 1.0, oy + 1.02, ox + centre + 1.0, oy + TAIL_TRACK[1])
     cuts("V2", ox + centre - 1.0, oy + TAIL_TRACK[0], ox + centre + 1.0, oy + TAIL_TRACK[1])
@@ -270,7 +285,8 @@ ARRAY_TOP = Y0 + (ROWS - 1) * CELL_H + 12.4
 for row in range(ROWS):
     _, oy = cell_origin(row, 0)
     rect("M3", ARRAY_LEFT, oy + TAIL_TRACK[0], TAIL_BUS[1], oy + TAIL_TRACK[1])
-    cuts("V3", TAIL_BUS[0], oy + TAIL_TRACK[0], TAIL_BUS[1], oy + TAIL_TRACK[1])
+    nx, ny = cuts("V3", TAIL_BUS[0], oy + TAIL_TRACK[0], TAIL_BUS[1], oy + TAIL_TRACK[1])
+    GEOMETRY["arrays"]["tail track to edge bus"] = nx * ny
     tracks = {"bias": BIAS_TRACK}
     tracks.update({net: gate_track(net) for net in GATE_NETS})
     tracks.update({net: source_track(net) for net in SOURCE_NETS})
@@ -352,6 +368,7 @@ cuts("V3", rx + 10.0, er_line[0], rx + 11.0, er_line[1])
 
 # reference switch, always on
 switch(rx + 26.0, ry5, size("xmr")["w"], "vdd", ry5 - 0.95)
+GEOMETRY["reference_tie"] = [rx + 26.0 + 2.7, ry5 - 3.7]
 rect("M2", rx + 26.5, sr_line[0], rx + 26.8, sr_line[1])
 rect("M2", rx + 26.535, ry5 - 1.2, rx + 26.8, ry5 - 0.7)
 cuts("V2", rx + 26.5, sr_line[0], rx + 26.8, sr_line[1], mx=0.055)
@@ -471,9 +488,10 @@ Y_C = Y_P + 9.0
 TERM = size("xrtermp")
 # The back-termination sits just clear of the cascodes' substrate rings, so the output node
 # is one short Metal1 plate from the cascode collectors to the resistor head.
-Y_T = Y_C + 4.7
+Y_T = Y_C + 5.2
 Y_VCC = (Y_T + TERM["l"] + 0.13, Y_T + TERM["l"] + 10.13)   # TopMetal2, 40 mA
 PIN_X = 80.0
+PIN_STACK = 10.0                                       # output pin stack width
 DEG_HEAD_TOP = Y_P - 1.26 - 0.62                       # wide-metal space below the pair's base bar
 
 
@@ -501,11 +519,12 @@ def emitter_end(nx):
 def collector_plate(draw, draw_cuts, a, y, nx, top):
     # Collector up through Metal2 and Metal3 strips to a Metal4 plate.
     end = emitter_end(nx)
-    draw_cuts("V1", a - 0.9, y + 1.02, a + end - 0.025, y + 1.46, my=0.05)
+    nx_cuts, _ = draw_cuts("V1", a - 0.9, y + 1.02, a + end - 0.025, y + 1.46, my=0.05)
     for metal, via in (("M2", "V2"), ("M3", "V3")):
         draw(metal, a - 0.925, y + 1.02, a + end, y + 1.46)
         draw_cuts(via, a - 0.9, y + 1.02, a + end - 0.025, y + 1.46, my=0.05)
     draw("M4", a - 0.925, y + 1.02, a + end, top)
+    return nx_cuts
 
 
 def emitter_plate(draw, draw_cuts, a, y, nx, bottom):
@@ -536,25 +555,35 @@ for side in (1, -1):
     term_x = (out_left + out_right - TERM["w"]) / 2
     draw("M1", out_left, Y_C + 1.02, out_right, Y_T - 0.13)
     draw_place("rppd", {"w": TERM["w"], "l": TERM["l"]}, term_x, Y_T)
-    draw_stack(term_x + 0.02, Y_VCC[0], term_x + TERM["w"] - 0.02, Y_VCC[0] + 2.4, "M1", "TM2")
+    vcc_stack = draw_stack(term_x + 0.02, Y_VCC[0], term_x + TERM["w"] - 0.02, Y_VCC[0] + 2.4, "M1", "TM2")
 
-    # output pin on TopMetal1 at the outer end of the plate
-    draw_stack(out_right - 5.0, Y_C + 1.02, out_right, Y_T - 0.13, "M1", "TM1")
+    # output pin on TopMetal1 straight under the resistor's centre
+    centre = term_x + TERM["w"] / 2
+    pin_stack = draw_stack(centre - PIN_STACK / 2, Y_C + 1.02, centre + PIN_STACK / 2, Y_T - 0.13, "M1", "TM1")
     net = "outp" if side > 0 else "outn"
-    top.shapes(layout.layer(LAYER["TM1"], 25)).insert(db.DText(net, AXIS + side * (out_right - 2.5), (Y_C + Y_T) / 2))
+    top.shapes(layout.layer(LAYER["TM1"], 25)).insert(db.DText(net, AXIS + side * centre, (Y_C + Y_T) / 2))
+    GEOMETRY["output"][net] = {
+        "axis": AXIS, "centre": AXIS + side * centre, "pin": AXIS + side * centre, "width": TERM["w"],
+        "vcc_strap": Y_VCC[1] - Y_VCC[0], "vcc_stack": vcc_stack, "pin_stack": pin_stack, "pin_width": PIN_STACK,
+        "plate": [AXIS + side * out_left, Y_C + 1.02, AXIS + side * out_right, Y_T - 0.13],
+        "collectors": [[AXIS + side * (a - 0.925), AXIS + side * (a + emitter_end(casc))] for a in CASC_X]}
 
     # input pair: each device's emitter goes down on Metal2 straight onto its resistor
     for a in PAIR_X:
         draw_place("npn13G2", {"Nx": pair}, a, Y_P)
-        collector_plate(draw, draw_cuts, a, Y_P, pair, Y_C + 0.4)
+        GEOMETRY["arrays"]["pair collector strip"] = collector_plate(draw, draw_cuts, a, Y_P, pair, Y_C + 0.4)
         x0 = a - 1.7
         draw_place("rppd", {"w": deg["w"], "l": deg["l"]}, x0, Y_R, db.DTrans.M0)
         draw("M1", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, DEG_HEAD_TOP)
-        draw_cuts("V1", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, DEG_HEAD_TOP)
+        upper = draw_cuts("V1", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, DEG_HEAD_TOP)
         draw("M2", x0 + 0.02, Y_R + 0.13, x0 + deg["w"] - 0.02, DEG_HEAD_TOP)
         draw("M2", a - 0.925, Y_R + 0.13, a + emitter_end(pair), Y_P - 0.785)
         draw("M1", x0 + 0.02, Y_TAIL[0], x0 + deg["w"] - 0.02, Y_R - 1.4)
-        draw_cuts("V1", x0 + 0.02, Y_TAIL[0], x0 + deg["w"] - 0.02, Y_R - 1.4)
+        lower = draw_cuts("V1", x0 + 0.02, Y_TAIL[0], x0 + deg["w"] - 0.02, Y_R - 1.4)
+        GEOMETRY["degeneration"].append({
+            "x": AXIS + side * (x0 + deg["w"] / 2), "width": deg["w"] - 0.04, "plate_width": emitter_end(pair) + 0.925,
+            "upper": {"cuts": upper, "span": [Y_R + 0.13, DEG_HEAD_TOP], "entry": Y_R + 0.28, "exit": Y_P - 0.785},
+            "lower": {"cuts": lower, "span": [Y_TAIL[0], Y_R - 1.4], "entry": Y_R - 1.55}})
         # peaking capacitor below, its top plate taken up to the emitter head on TopMetal1
         px = x0 + (deg["w"] - peak["w"]) / 2
         draw_place("cmim", {"w": peak["w"], "l": peak["l"]}, px, Y_COL)
@@ -566,7 +595,7 @@ for side in (1, -1):
     # followers: collectors to vcc, emitters to the pair bases and the bias resistor
     for a in FOLLOWER_X:
         draw_place("npn13G2", {"Nx": follower}, a, Y_P)
-        collector_plate(draw, draw_cuts, a, Y_P, follower, Y_VCC[0] + 2.4)
+        GEOMETRY["arrays"]["follower collector strip"] = collector_plate(draw, draw_cuts, a, Y_P, follower, Y_VCC[0] + 2.4)
     draw("M4", FOLLOWER_X[0] - 0.925, Y_P + 1.02, FOLLOWER_X[1] + emitter_end(follower), Y_VCC[0] + 2.4)
     draw_stack(FOLLOWER_X[0] - 0.925, Y_VCC[0], FOLLOWER_X[1] + emitter_end(follower), Y_VCC[0] + 2.4, "M4", "TM2")
     draw("M2", 50.8, Y_P - 0.785, FOLLOWER_X[1] + emitter_end(follower), Y_P + 0.77)
@@ -607,6 +636,8 @@ STAR_X = MESH_COLUMNS[1]
 rect("TM1", STAR_X, FOLLOWER_VSS[0], CB_X + 50.0, FOLLOWER_VSS[1])
 rect("TM1", STAR_X, cell_origin(ROWS - 1, 0)[1], STAR_X + 8.0, FOLLOWER_VSS[1])
 label("TM1", "vss", STAR_X + 4.0, ARRAY_TOP + 8.0)
+GEOMETRY["mesh"] = {"window": [ARRAY_LEFT, ARRAY_BOTTOM, ARRAY_RIGHT, ARRAY_TOP + 8.0],
+                    "pin": [STAR_X + 4.0, ARRAY_TOP + 8.0], "helper": [ARRAY_LEFT + 0.5, hy - 10.5]}
 
 # vcc strap, TopMetal2 over the whole core
 rect("TM2", AXIS - PIN_X, Y_VCC[0], CB_X + 64.0, Y_VCC[1])
@@ -662,4 +693,19 @@ rect("M2", x_feed - 1.0, dy - 0.785, dx + 0.925, dy + 0.77)
 rect("M2", x_feed - 1.0, dy - 0.785, x_feed + 0.5, ytop)
 cuts("V1", x_feed - 1.0, ytop - 0.3, x_feed + 0.5, ytop, my=0.055)
 
+GEOMETRY["straps"] = {
+    "vcc strap": ["TopMetal2", Y_VCC[1] - Y_VCC[0]],
+    "vss, DAC mesh column and pin link": ["TopMetal1", 8.0],
+    "vss, followers' own branch": ["TopMetal1", FOLLOWER_VSS[1] - FOLLOWER_VSS[0]],
+    "tail trunk, header and edge bus": ["Metal4", min(10.0, HEADER[1] - HEADER[0], TAIL_BUS[1] - TAIL_BUS[0])],
+    "tail track, each row": ["Metal3", TAIL_TRACK[1] - TAIL_TRACK[0]],
+    "tail plate, each half": ["Metal2 to Metal5", 4 * (Y_TAIL[1] - Y_TAIL[0])],
+    "pair collector and cascode emitter plate": ["Metal4", PAIR_X[1] - PAIR_X[0] + emitter_end(pair) + 0.925],
+    "pair emitter plate": ["Metal2", emitter_end(pair) + 0.925],
+    "follower collector plate": ["Metal4", FOLLOWER_X[1] - FOLLOWER_X[0] + emitter_end(follower) + 0.925],
+    "follower emitter to bias resistor": ["Metal2", 10.0],
+}
+
 layout.write(os.path.join("build", "gds", "driver_core.gds"))
+with open(os.path.join("build", "gds", "driver_core.json"), "w") as out:
+    json.dump(GEOMETRY, out, indent=1)
