@@ -1,5 +1,8 @@
+import collections
 import json
+import math
 import os
+import random
 import re
 
 import klayout.db as db
@@ -226,23 +229,62 @@ def unit(row, column, nx, res_w, width, gate_net, source_net, dummy=False):
 
 
 # COMMON-CENTROID MAP
-# Slots pair up through the array centre. Each pair goes to the group furthest behind its
-# share, taken in order of distance from the centre, so every bit spreads from centre to edge.
+# Slots pair up through the array centre and each pair goes to one group, so every group's
+# centroid is the array centre. Which pair goes where is then searched so that each bit
+# covers the rows and columns evenly, keeps its units apart and sits at the array's mean
+# distance from the centre. Filling by distance alone had left bits 3 and 4 in the two
+# centre rows.
 
 REFERENCE_CELLS = {(5, 5), (5, 6), (6, 5), (6, 6)}
 inner = [(r, c) for r in range(1, ROWS - 1) for c in range(1, COLUMNS - 1) if (r, c) not in REFERENCE_CELLS]
 orbits = sorted({tuple(sorted([(r, c), (ROWS - 1 - r, COLUMNS - 1 - c)])) for r, c in inner},
                 key=lambda pair: ((pair[0][0] - 5.5) ** 2 + (pair[0][1] - 5.5) ** 2, pair))
 GROUP_PAIRS = {"b4": 8, "b3": 4, "b2": 2, "b1": 1, "m": 29, "odd": 1, "spare": 2}
-placement = {}
+WEIGHT = {"b4": 1.0, "b3": 1.0, "b2": 1.0, "b1": 1.0, "m": 0.2}
+
+
+def radius(cell):
+    return ((cell[0] - 5.5) ** 2 + (cell[1] - 5.5) ** 2) ** 0.5
+
+
+MEAN_RADIUS = sum(map(radius, inner)) / len(inner)
+ROW_SLOTS = collections.Counter(r for r, _ in inner)
+COLUMN_SLOTS = collections.Counter(c for _, c in inner)
+
+
+def spread_cost(labels):
+    cost = 0.0
+    for group, weight in WEIGHT.items():
+        cells = [cell for orbit, label in zip(rest, labels) if label == group for cell in orbit]
+        share = len(cells) / len(inner)
+        rows = collections.Counter(r for r, _ in cells)
+        columns = collections.Counter(c for _, c in cells)
+        cost += weight * sum((rows[r] - share * n) ** 2 for r, n in ROW_SLOTS.items())
+        cost += weight * sum((columns[c] - share * n) ** 2 for c, n in COLUMN_SLOTS.items())
+        cost += weight * 60 * (sum(map(radius, cells)) / len(cells) - MEAN_RADIUS) ** 2
+        if group != "m":
+            cost += 2 * sum(1 for a in cells for b in cells if a < b and max(abs(a[0] - b[0]), abs(a[1] - b[1])) == 1)
+    return cost
+
+
 b0_half = orbits[0]
-placement[b0_half[0]] = "b0"
-placement[b0_half[1]] = "h"
-given = {group: 0 for group in GROUP_PAIRS}
 rest = orbits[1:]
-for index, orbit in enumerate(rest):
-    group = max(GROUP_PAIRS, key=lambda g: (GROUP_PAIRS[g] * (index + 1) / len(rest) - given[g], GROUP_PAIRS[g]))
-    given[group] += 1
+labels = [group for group, count in GROUP_PAIRS.items() for _ in range(count)]
+search = random.Random(1)
+cost = spread_cost(labels)
+for step in range(6000):
+    i, j = search.sample(range(len(labels)), 2)
+    if labels[i] == labels[j]:
+        continue
+    labels[i], labels[j] = labels[j], labels[i]
+    trial = spread_cost(labels)
+    if trial <= cost or search.random() < math.exp((cost - trial) / max(0.02, 3.0 * (1 - step / 5000))):
+        cost = trial
+    else:
+        labels[i], labels[j] = labels[j], labels[i]
+
+placement = {b0_half[0]: "b0", b0_half[1]: "h"}
+for orbit, group in zip(rest, labels):
     if group == "odd":
         placement[orbit[0]], placement[orbit[1]] = "m", "dummy"
     elif group == "spare":
