@@ -142,8 +142,9 @@ ROWS = 12
 X0 = 0.0
 Y0 = 0.0
 TAIL_TRACK = (5.2, 7.2)
-GATE_NETS = ["vdd", "code4", "code3", "code2", "code1", "code0"]
-SOURCE_NETS = ["sm", "sb4", "sb3", "sb2", "sb1"]
+# The sparsest nets lie next to the tail and bias tracks, whose capacitance the helper loop sees.
+GATE_NETS = ["code0", "code1", "code2", "code3", "code4", "vdd"]
+SOURCE_NETS = ["sb1", "sb2", "sb3", "sb4", "sm"]
 BIAS_TRACK = (-5.4, -5.0)
 
 
@@ -324,20 +325,40 @@ TAIL_BUS = (ARRAY_RIGHT + 2.0, ARRAY_RIGHT + 12.0)     # 10 um of Metal4 for 18.
 ARRAY_BOTTOM = Y0 - 10.0
 ARRAY_TOP = Y0 + (ROWS - 1) * CELL_H + 12.4
 
+# Each row carries a track only for the nets of its own units, and only as far as the last of them.
+users = collections.defaultdict(list)
+for (row, column), group in placement.items():
+    if group != "dummy":
+        users[row, "tail"].append(column)
+        users[row, "bias"].append(column)
+        for net in GROUP_NETS[group]:
+            if net:
+                users[row, net].append(column)
+for row, column in REFERENCE_CELLS:
+    users[row, "bias"].append(column)
+    users[row, "vdd"].append(column)
+
+tracks = {"bias": BIAS_TRACK}
+tracks.update({net: gate_track(net) for net in GATE_NETS})
+tracks.update({net: source_track(net) for net in SOURCE_NETS})
+bus_top = {}
 for row in range(ROWS):
     _, oy = cell_origin(row, 0)
-    rect("M3", ARRAY_LEFT, oy + TAIL_TRACK[0], TAIL_BUS[1], oy + TAIL_TRACK[1])
-    nx, ny = cuts("V3", TAIL_BUS[0], oy + TAIL_TRACK[0], TAIL_BUS[1], oy + TAIL_TRACK[1])
-    GEOMETRY["arrays"]["tail track to edge bus"] = nx * ny
-    tracks = {"bias": BIAS_TRACK}
-    tracks.update({net: gate_track(net) for net in GATE_NETS})
-    tracks.update({net: source_track(net) for net in SOURCE_NETS})
+    if users[row, "tail"]:
+        start = cell_origin(row, min(users[row, "tail"]))[0] - 0.925
+        rect("M3", start, oy + TAIL_TRACK[0], TAIL_BUS[1], oy + TAIL_TRACK[1])
+        nx, ny = cuts("V3", TAIL_BUS[0], oy + TAIL_TRACK[0], TAIL_BUS[1], oy + TAIL_TRACK[1])
+        GEOMETRY["arrays"]["tail track to edge bus"] = nx * ny
     for net, (t1, t2) in tracks.items():
-        rect("M3", ARRAY_LEFT, oy + t1, ARRAY_RIGHT, oy + t2)
+        if not users[row, net]:
+            continue
+        end = cell_origin(row, max(users[row, net]))[0] + 24.6
+        rect("M3", ARRAY_LEFT, oy + t1, end, oy + t2)
         cuts("V3", bus_x[net] - 0.3, oy + t1, bus_x[net] + 0.3, oy + t2, mx=0.205, my=0.105)
+        bus_top[net] = oy + t2
 
 for net, x in bus_x.items():
-    rect("M4", x - 0.3, ARRAY_BOTTOM - 6.0, x + 0.3, ARRAY_TOP)
+    rect("M4", x - 0.3, ARRAY_BOTTOM - 6.0, x + 0.3, bus_top[net])
     if net.startswith("code") or net == "vdd":
         label("M4", net, x, ARRAY_BOTTOM - 5.0)
 
