@@ -37,8 +37,8 @@ save xcore.tail xcore.xdac.em_0 xcore.xdac.eh xcore.xdac.eb4_0
 dc vpp 1.9 2.7 2m
 
 * CURRENT AT 0.3 V AND AT 0.6 V
-* A conducting unit reaches 0.33 V in the trim bench at slow_cold while a bit switches,
-* so 0.3 V leaves it a margin; 0.6 V is inside the model card's range.
+* Conducting units reach 0.33 V at slow_cold in the transient benches, as bits switch
+* and at the crossings, so 0.3 V leaves a margin. 0.6 V is inside the model card's range.
 let vce = v(xcore.tail) - v(xcore.xdac.em_0)
 let current = @q.xcore.xdac.xqm_0.qnpn13g2[ic]
 let i_low = 0

@@ -123,3 +123,29 @@ in ``signoff/pending``.
      - minor
      - Recounted with wcs values.
      - Row ``bandwidth`` at slow_hot.
+   * - A single Nx=10 cascode carries 1.53 mA an emitter at tt and 1.83 mA at code
+       31, at V_CE 0.43-0.55 V, against the kit cell's 1.5 mA an emitter at 0.5 V.
+     - serious
+     - Two Nx=10 cascodes a side. Two Nx=8 carried the first bit after a balanced
+       input at 99.9% of the rating at fast_hot.
+     - Rows ``ic_rating_trim``, ``ic_rating_thd``, ``ic_rating_eye`` and
+       ``ic_rating_power``.
+   * - The post scripts find the DAC by the instance path xdut.xdac, which an
+       extracted core does not have.
+     - minor
+     - Devices are found by model and nets, the DAC units as the npn13G2 that share
+       the tail as collector.
+     - The post scripts' tests, on a flat stand-in core with extracted net names.
+   * - The preamplifier's 6 um rppd loads and tail carry about 7.3 mA at the fast
+       corners, over the cell's 1.2 mA per um.
+     - minor
+     - Widened to 9 um at the same resistance.
+     - Row ``resistor_current``, every resistor at every corner.
+   * - The input pair at the hot corners and the DAC at slow_cold sit below the model
+       card's 0.4 V floor.
+     - minor
+     - The DAC figure now counts conducting units only. It stays near 0.33 V, and a
+       unit's current moves about 0.2% between 0.3 V and 0.6 V. The input pair
+       gained about 0.05 V from the larger cascodes and sits at 0.46-0.47 V at the
+       hot corners.
+     - Row ``dac_compliance``; ``dac_vce_min_v`` printed by every transient bench.

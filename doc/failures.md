@@ -44,6 +44,9 @@ Unequal loads on the NAND latch inputs made the comparator repeat its last decis
 - Vectors made before an analysis are not found after the next one. The benches keep results in the const plot.
 - d_cosim maps the first node of each vector to the MSB, needs a timescale whose unit equals its precision, and does not restart after `reset`. The trim bench runs its three searches as start pulses in one transient.
 - An adc_bridge with a threshold band passes through the unknown state, and the SAR counted each clock edge twice. Both thresholds are now vdd/2.
+- Saving every node made the trim bench's raw file 316 MB. The transient benches now save only what their post script and measures read, from a list that benches/post/saves.py writes from the netlist as simulated (trim 73 MB, eye 35 MB, each power order 1.9 MB).
+- ngspice makes a circuit of any file that it sources, so a save line in a sourced file lands on that empty circuit. The list is passed in a variable instead, and the empty circuit is removed with remcirc.
+- reset drops the save list. The power bench gives it again after each reset.
 
 ## Reference device over 1.5 V while vdd ramps
 
@@ -56,3 +59,50 @@ The first start-up device had its drain on the ibias pin. With vdd up, it held t
 ## DC sweeps stalled on the comparator latch
 
 In the `dac` bench at tt some mismatch samples failed to converge in the DC code sweeps, and one (tt, sample 9) stopped with "timestep too small". The clock was held low, which leaves the StrongARM evaluating, and a regenerative latch near balance has no well-posed DC solution. The DC benches now hold the clock high, so the comparator stays in reset. The run folder of tt sample 9, rerun by hand with that change alone, finished in 16 s. This is only partly fixed. In the CI run, slow_hot sample 28 still needed gmin stepping at most of its DC points and took about 7 minutes, though it converged.
+
+## Cascode at the edge of its current rating
+
+With two Nx=8 cascodes a side (16 emitters), the `eye` bench at fast_hot printed `ic_rating_pct` = 99.9 at xqcascn1. The peak was on the first bit after the bench's balanced rest, not on a steady level. At balance the tail sits lower by half the preamplifier swing, and the first full bit recharges the tail capacitance through the conducting side, so the cascode briefly carried 20.4 mA against 16.6 mA of DAC current, 1.28 mA an emitter at V_CE = 0.28 V. Ordinary transitions reached 86%. The cascodes are now two Nx=10 a side. The same bench then gives 80.7% for the cascodes, and the worst device becomes the preamplifier pair at 92.7%, a steady 1.44 mA an emitter at V_CE = 0.56 V (`signoff sim signoff/aquel.toml eye --corner fast_hot`).
+
+The figure divides each npn13G2's collector current per emitter by a rating that is linear in V_CE through the kit cell's two points (1.5 mA at 0.5 V, 3 mA at 2 V). Below 0.5 V we carry the line on down to 1 mA at 0 V rather than hold 1.5 mA, because a device there is in quasi-saturation. The rows `ic_rating_trim`, `ic_rating_thd`, `ic_rating_eye` and `ic_rating_power` hold it at 100% or less.
+
+The larger cascodes cost output capacitance and some of the cascode's headroom. The table gives the output node capacitance of the core alone and the conducting cascode's V_CE at full imbalance and the trimmed code (scratch AC deck of driver_core at each corner, off side and on side). The 15 fF wire load of each output comes on top, so the on side is now over the 60 fF of the plan's output budget. The bandwidth is still 28.3 GHz at slow_hot (`ac` bench at slow_hot). The input pair gains what the cascode loses, and now sits at 0.46-0.47 V at the hot corners (same scratch deck).
+
+| cascodes a side | output C, tt | output C, slow_hot | cascode V_CE, tt | cascode V_CE, slow_hot | cascode V_CE, fast_hot |
+|---|---|---|---|---|---|
+| one Nx=10 | 31 / 37 fF | 33 / 45 fF | 0.53 V | 0.49 V | 0.44 V |
+| two Nx=8 | 45 / 54 fF | 49 / 64 fF | 0.50 V | 0.45 V | 0.41 V |
+| two Nx=10 | 53 / 63 fF | 57 / 75 fF | 0.49 V | 0.44 V | 0.41 V |
+
+The conducting cascode at fast_hot sits at the model card's 0.4 V floor in all three versions.
+
+## Lowest DAC V_CE taken over floating units
+
+The lowest DAC V_CE counted every instant at which a unit's V_BE was at least 0.6 V. That includes units whose switch is off and whose emitter floats, and it printed 0.17 V at slow_cold. Judging conduction by the emitter current alone still counted units being switched off, which charge their emitter node while their collector current reverses, and printed -0.14 V (`trim` bench at slow_cold). A unit now counts while its emitter and its collector each carry at least 5 uA an emitter, a fifth of the design density. The DAC units are found as the npn13G2 whose collectors share the most common collector net, so the figure also works on an extracted core.
+
+The figure is now 0.332 V at slow_cold in the `trim` bench, at a bit unit while it switches, and 0.327 V in the `eye` and `thd` benches at slow_cold, at the crossings. Settled floor units sit at 0.35-0.38 V. This is below the model card's 0.4 V, and we did not raise the headroom. The `dac_headroom` bench sweeps the follower inputs through the core's ports at code 16 and shows that a floor unit, the half unit and a bit unit move by 0.19-0.22% between V_CE = 0.3 V and 0.6 V at every corner (`signoff sim signoff/aquel.toml dac_headroom`). The row `dac_compliance` holds this at 0.5%. Below 0.4 V the figure rests on the model's own extrapolation.
+
+## Slow settling after each transition in the eye
+
+At the sampling point the first bit after a transition fell 6.9% short of the level that a run of five reaches, and the second bit 2.9% (`eye` bench at tt, now printed as `settling_first_bit_pct` and `settling_second_bit_pct`). The tail node, the emitter peaking capacitors and the input common-mode network are not the cause. From bit to bit the tail moves by less than 3 mV, vcm_in and the pair's emitters by less than 1 mV, and the pair's bases settle within the first bit (scratch reading of the tt `eye` run's waveforms). Most of it is the sense divider. The kit's resistor model puts half of the large matched body's capacitance, about 46 fF, at the node behind the short segment that touches each output. That node charges through the segment's 1 kohm with a time constant near 50 ps, and its current flows in the back-termination. With the divider disconnected the same run gave 3.0% and 1.1% (scratch copy of the tt `eye` run). The remainder is the output pole and the self-heating of the conducting input pair, whose current rises about 1% over the first half nanosecond (scratch step deck at tt).
+
+The divider stays as it is for now. Its bodies must keep at least 1600 um^2 a leg for the ratio matching in the trim budget, a longer output segment only trades a smaller current for a longer tail, and disconnecting the divider in run mode would need a switch at 2.1-2.5 V, beyond the lv MOS. A buffered sense path would remove it, but it changes the trim budget and needs its own review. With the two Nx=10 cascodes the figures over the corners are 5.9-9.6% for the first bit and 2.0-3.7% for the second, with the eye opening at 88.7-91.2% (`eye` bench at every corner).
+
+## Preamplifier resistors over the rppd current rating
+
+The kit's KLayout resistor cells rate rppd at 1.2 mA and rsil at 2 mA per um of drawn width. The preamplifier's 6 um loads carried 7.25 mA and its tail 7.35 mA at fast_hot, 102% of their rating (`resistors` bench at fast_hot). The loads and the tail are now 9 um wide, with their lengths set so that the resistance is unchanged (62 ohm and 230 ohm). The `resistors` bench takes every rppd and rsil from the netlist and prints the largest share of its rating at code 31, at both input polarities and at zero input, and the row `resistor_current` holds it at 100%. The worst of each group over the five corners:
+
+| resistor | width | current | rating | share | corner |
+|---|---|---|---|---|---|
+| follower bias (xrbp, xrbn) | 10 um | 9.62 mA | 12.0 mA | 80% | fast_hot |
+| DAC helper pull-down (xrpull) | 1 um | 0.91 mA | 1.2 mA | 76% | fast_cold |
+| preamplifier tail (xrtail) | 9 um | 7.35 mA | 10.8 mA | 68% | fast_hot |
+| preamplifier loads (xrlp, xrln) | 9 um | 7.25 mA | 10.8 mA | 67% | fast_hot |
+| cascode bias feed (xrfeed) | 2 um | 1.26 mA | 2.4 mA | 52% | fast_hot |
+| back-terminations (xrtermp, xrtermn) | 30 um | 18.4 mA | 36.0 mA | 51% | fast_hot |
+| preamplifier degeneration (xrep, xren) | 12 um | 7.25 mA | 14.4 mA | 50% | fast_hot |
+| input common mode (xrtop, xrbot) | 1 um | 0.58 mA | 1.2 mA | 49% | fast_cold |
+| input termination (xrp, xrn) | 6 um | 3.14 mA | 7.2 mA | 44% | fast_hot |
+| output pair degeneration | 20 um | 9.15 mA | 24.0 mA | 38% | fast_hot |
+| cascode bias divider | 2 um | 0.61 mA | 2.4 mA | 25% | fast_cold |
+| tail bleed, DAC reference and units, sense divider, comparator | 0.5-2 um | | | 20% or less | |
