@@ -146,13 +146,16 @@ for device in GEOMETRY["degeneration"]:
     lower_ohms = ladder(lower["entry"], rows_low, columns_low, device["width"])
     degeneration.append((device, upper_ohms, lower_ohms))
 rows = []
+axis = GEOMETRY["output"]["outp"]["axis"]
 for device, upper_ohms, lower_ohms in sorted(degeneration, key=lambda item: item[0]["x"]):
     columns, count = device["upper"]["cuts"]
     columns_low, count_low = device["lower"]["cuts"]
-    rows.append([f"x = {device['x']:.1f} µm", f"{columns * count} Via1", ohms(upper_ohms),
+    side = "bn" if device["x"] > axis else "bp"
+    place = "inner" if abs(device["x"] - axis) < 20 else "outer"
+    rows.append([f"{side} side, {place}", f"{columns * count} Via1", ohms(upper_ohms),
                  f"{columns_low * count_low} Via1", ohms(lower_ohms), ohms(upper_ohms + lower_ohms)])
 table("Degeneration paths, emitter plate to tail plate (limit 0.2 Ω each)",
-      ["device", "upper head", "upper head and emitter run", "lower head", "lower head", "path"], rows)
+      ["device", "upper head", "upper head and emitter run", "lower head", "lower head alone", "path"], rows)
 
 
 # DAC RETURN

@@ -1,14 +1,15 @@
 # Drawn core layout
 
-The drawn core `driver_core` holds the output stage, the cascode bias, the level shifter and the tail DAC in one flat cell. It is built from the kit's PCells (library SG13_dev) with hand-placed straps by `make layout`, which runs layout/driver_core.py in KLayout and writes build/gds/driver_core.gds. Every device size is read from the four block netlists, so a resized resistor or capacitor is redrawn as it stands there.
+The drawn core `driver_core` holds the output stage, the cascode bias, the level shifter and the tail DAC in one flat cell. It is built from the kit's PCells (library SG13_dev) with hand-placed straps by `make layout`, which runs layout/driver_core.py in KLayout and writes build/gds/driver_core.gds. Every device size is read from the four block netlists, so a resized resistor or device is redrawn as it stands there. The script also writes build/gds/driver_core.json, the path geometry and cut counts that `make layout-estimates` reads.
 
-The first cut is 436 µm by 366 µm, of which signoff counts 159,630 µm² as its area figure. It passes the kit's DRC with zero errors and matches the schematic in LVS:
+The core is 436 µm by 354 µm, of which signoff counts 154,050 µm² as its area figure. It passes the kit's DRC with zero errors and matches the schematic in LVS:
 
     make layout
     signoff run signoff/driver_core.toml --only drc,lvs
     signoff extract signoff/driver_core.toml driver_core
+    make layout-estimates
 
-The core_bandwidth row has not been run on this layout yet.
+The core_bandwidth row and the benches on the extracted driver have not been run on this layout yet.
 
 ![driver_core, devices and Metal1 to Metal4](driver_core_layout.png)
 
@@ -18,156 +19,175 @@ The picture comes from `make layout-png` (layout/driver_core_png.py). It shows t
 
 The output column sits on the vertical axis of the core, with the DAC array below it and the base helper to the left of the array. From top to bottom the column holds:
 
-- the vcc strap (TopMetal2, 10 µm) across the whole core
-- the back-terminations
-- the output buses, outn to the left on Metal3 and outp to the right on Metal2, each leaving 42 µm from the axis
-- the cascodes, two Nx=8 a side
+- the vcc strap (TopMetal2, 10 µm) across the whole core, with the vcc pin on the axis
+- the two back-terminations, each directly above its own cascodes
+- the cascodes, two a side, spaced from their own emitter count
 - the input pair, two Nx=10 a side, each with its own degeneration resistor directly below
 - the tail plate (Metal2 to Metal5 stacked) under the degeneration resistors
 - the four peaking capacitors and the tail bleed resistor
 
 The followers (two Nx=4 a side) and their bias resistors sit at the outer ends of the input-pair row. The right half is drawn once and mirrored, with bn, emn and outp on the right and bp, emp and outn on the left. Only the cascode bias breaks the symmetry. It sits to the right of the followers, with its decoupling MIM under the vcasc TopMetal1 strap, and vcasc crosses the column on Metal5 to both cascode base bars.
 
-The tail leaves the plate on a 10 µm Metal4 trunk on the axis, turns right along the top of the array and runs down a 10 µm Metal4 bus on the array's right edge. There it meets a 2 µm Metal3 tail track in every row.
+Each output node is one Metal1 plate, 4.05 µm tall, that runs along the collector strips of its two cascodes and meets the lower head of its back-termination. The back-termination is a single 30 µm resistor centred over its cascodes, and its vcc head goes straight up a via stack into the TopMetal2 strap. The output pin is a 10 µm stack from the plate to TopMetal1 under the resistor's centre. No output metal runs beside the cascode emitter plates, and the two outputs do not cross, so they meet only across the 6 µm gap on the axis.
 
-The back-terminations are four 15 µm fingers interleaved n p n p, and each output's pair of fingers is mirrored in the other's. The two output buses cross under the fingers on different layers. Where they run side by side, each bus keeps one half of the 10 µm height, so they do not overlap there. Each half carries a single finger's current.
+The back-terminations used to be four 15 µm fingers interleaved n p n p, with the two output buses crossing under them on Metal2 and Metal3. That layout gave each output 56 to 62 fF of wiring. The interleave was not common-centroid either, so we gave it up for one resistor a side, whose centroids lie 49 µm apart. Over that distance a sheet gradient of 1%/mm would move the two resistors apart by 0.05%, 25 mΩ of 50 Ω. This departs from the architecture's plan of an interdigitated pair.
+
+The tail leaves the plate on a 10 µm Metal4 trunk on the axis, turns right along the top of the array and runs down a 10 µm Metal4 bus on the array's right edge. There it meets a 2 µm Metal3 tail track in every row that holds units.
 
 ## Tail DAC array
 
-Every output unit is the same cell: the Nx=8 device, its 200 Ω rppd emitter resistor beside it in the same orientation, its own 16 µm two-finger switch and a substrate tap. Under every cell a via stack takes the switch source to the TopMetal1 vss mesh. LVS merges the switch slices of a bit into the schematic's single switch (59 slices make xmm, 16 make xmb4, and so on). The half unit uses the same cell with an Nx=4 device, a 1 µm resistor and an 8 µm switch.
+Every output unit is the same cell: the Nx=8 device, its 200 Ω rppd emitter resistor beside it in the same orientation, its own 16 µm switch drawn as one finger, and a substrate tap. Under every cell a via stack takes the switch source to the TopMetal1 vss mesh. LVS merges the switch slices of a bit into the schematic's single switch (59 slices make xmm, 16 make xmb4, and so on). The half unit uses the same cell with an Nx=4 device, a 1 µm resistor and an 8 µm switch. The reference switch is one 16 µm finger, the base helper four 15 µm fingers for the schematic's twelve, and the start-up device two 10 µm fingers for its four. LVS compares the merged width, and each drawn finger is one device in the extracted netlist.
 
-Each row carries Metal3 tracks: the tail track and the six gate nets (vdd, code4 to code0) above the devices, and the bias line and the shared source nodes of the multi-unit groups (sm, sb4 to sb1) below. On the left edge, Metal4 buses join the rows, and the code and vdd buses end in their pins below the array. sb0 and the half unit's source node stay inside their cells.
+Each row carries Metal3 tracks: the tail track and the six gate nets (code0 to code4, then vdd) above the devices, and the bias line and the shared source nodes of the multi-unit groups (sb1 to sb4, then sm) below. The sparsest nets lie next to the tail and the bias line. A row carries a track only for the nets of its own units, and only as far as the last of them, so the two dummy rows carry none. On the left edge, Metal4 buses join the rows, and the code and vdd buses end in their pins below the array. sb0 and the half unit's source node stay inside their cells.
 
-The grid is 12 by 12 cells, and the outer ring holds 44 dummy units with every terminal on vss, which LVS drops. The four centre cells hold the reference. Every other slot is paired with its image through the array centre, and each pair goes to one group. Pairs are taken in order of distance from the centre and given to the group furthest behind its share, so each bit's centroid is the array centre exactly. b0 and the half unit share the pair nearest the centre. The odd floor unit is paired with a dummy, and two further pairs are dummies.
+The grid is 12 by 12 cells, and the outer ring holds 44 dummy units. A dummy is the npn13G2 with every terminal on vss, which LVS drops, and its substrate tap. It has no resistor and no switch, because the extraction keeps both as devices, and the nearest active resistor or switch is 8 µm or more away. The four centre cells hold the reference.
+
+Every other slot is paired with its image through the array centre, and each pair goes to one group, so every group's centroid is the array centre exactly. b0 and the half unit share the pair nearest the centre. The odd floor unit is paired with a dummy, and two further pairs are dummies. Which pair goes to which group is found by a seeded search in the script, which spreads each bit evenly over the rows and the columns, keeps its units out of each other's eight neighbours and holds its mean distance from the centre at the array's (3.94 cells). The first cut gave pairs out by distance alone and left bits 3 and 4 bunched in the two centre rows.
+
+| group | units | mean distance from the centre | units in each row, 1 to 10 | units in each column, 1 to 10 |
+|---|---|---|---|---|
+| b4 | 16 | 4.00 cells | 2 2 1 2 1 1 2 1 2 2 | 2 1 2 2 1 1 2 2 1 2 |
+| b3 | 8 | 3.99 cells | 1 1 1 1 0 0 1 1 1 1 | 1 0 1 1 1 1 1 1 0 1 |
+| b2 | 4 | 3.85 cells | 0 0 1 0 1 1 0 1 0 0 | 1 0 1 0 0 0 0 1 0 1 |
+| b1 | 2 | 3.81 cells | 0 1 0 0 0 0 0 0 1 0 | 0 0 0 1 0 0 1 0 0 0 |
 
 DAC placement, top row first (m floor, b4 to b0 bits, h half unit, ref reference, d dummy):
 
 | row | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 | c8 | c9 | c10 | c11 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 11 | d | d | d | d | d | d | d | d | d | d | d | d |
-| 10 | d | m | b3 | m | b4 | m | b4 | m | d | m | b4 | d |
-| 9 | d | m | m | d | m | b4 | m | b1 | m | b2 | m | d |
-| 8 | d | m | m | m | m | m | m | b2 | m | m | b4 | d |
-| 7 | d | m | m | m | b3 | m | h | m | d | b4 | m | d |
-| 6 | d | m | m | m | m | ref | ref | b4 | b4 | b3 | b3 | d |
-| 5 | d | b3 | b3 | b4 | b4 | ref | ref | m | m | m | m | d |
-| 4 | d | m | b4 | d | m | b0 | m | b3 | m | m | m | d |
-| 3 | d | b4 | m | m | b2 | m | m | m | m | m | m | d |
-| 2 | d | m | b2 | m | b1 | m | b4 | m | m | m | m | d |
-| 1 | d | b4 | m | d | m | b4 | m | b4 | m | b3 | m | d |
+| 10 | d | b4 | d | b3 | m | m | m | b4 | m | m | m | d |
+| 9 | d | m | m | b4 | m | b3 | m | b1 | m | m | b4 | d |
+| 8 | d | b3 | d | m | m | b4 | m | m | m | m | b2 | d |
+| 7 | d | m | m | b4 | m | m | h | b3 | m | b4 | m | d |
+| 6 | d | d | m | m | m | ref | ref | b4 | b2 | m | m | d |
+| 5 | d | m | m | b2 | b4 | ref | ref | m | m | m | m | d |
+| 4 | d | m | b4 | m | b3 | b0 | m | m | b4 | m | m | d |
+| 3 | d | b2 | m | m | m | m | b4 | m | m | d | b3 | d |
+| 2 | d | b4 | m | m | b1 | m | b3 | m | b4 | m | m | d |
+| 1 | d | m | m | m | b4 | m | m | m | b3 | d | b4 | d |
 | 0 | d | d | d | d | d | d | d | d | d | d | d | d |
 
 The script prints this map when run with DAC_MAP=1 in its environment.
 
-The eight Nx=1 reference units lie in one line in the upper centre cells. Their collector, base and emitter bars run straight across them. The lower centre cells hold the 4 by 4 network (two strings a sub-row, chained with Metal1 jumpers), the always-on reference switch, xrk and xmstart. xrk is turned so that its refc end faces xmstart, and refc stays inside the two centre cells (15 fF extracted). ibias runs in on Metal5 from the pin at the left edge, past the base helper, to xrk's far end.
+The eight Nx=1 reference units lie in one line in the upper centre cells. Their collector, base and emitter bars run straight across them. The lower centre cells hold the 4 by 4 network (two strings a sub-row, chained with Metal1 jumpers), the always-on reference switch, xrk and xmstart. xrk is turned so that its refc end faces xmstart, and refc stays inside the two centre cells. ibias runs in on Metal5 from the pin at the left edge, past the base helper, to xrk's far end.
 
 ## Extracted nets
 
-`signoff extract` writes build/extracted/driver_core.spice, a flat netlist that keeps the schematic's port order. Inner nets of the blocks are prefixed with their instance names.
+`signoff extract` writes build/extracted/driver_core.spice, a flat netlist that keeps the schematic's port order. Inner nets of the blocks are prefixed with their instance names. The figures below are sums of its wiring capacitors, from `signoff extract signoff/driver_core.toml driver_core` on the layout of this note and on the first cut.
 
-| net in the schematic | extracted name | wiring capacitance |
+| net | first cut | this layout | largest parts now |
+|---|---|---|---|
+| outp, outn | 61.5 fF, 55.9 fF | 23.4 fF each | 10.5 fF to vss, 7.7 fF to the cascode emitter node, 2.1 fF to the resistor body |
+| outp to outn | 16.0 fF | 0.02 fF | |
+| xout emp, emn | 49.5 fF each | 42.8 fF each | 11.9 fF to vcasc |
+| bp, bn | 19.5 fF each | 20.0 fF each | |
+| vcasc | 54 fF | 56 fF | |
+| tail | 1.67 pF | 1.13 pF | 0.68 pF to vss |
+| xdac bias line | 1.10 pF | 0.69 pF | 0.38 pF to vss, 61 fF to sb1 |
+| xdac refc | 15 fF | 15 fF | |
+| xdac er, sr | 23 fF, 9 fF | 22.5 fF, 10 fF | |
+| xcasc mid | 2.8 fF | 2.8 fF | |
+| ibias | 51 fF | 51 fF | |
+
+| extracted netlist | first cut | this layout |
 |---|---|---|
-| bp, bn (follower outputs) | bp, bn | 19.5 fF each |
-| tail | tail | 1.67 pF |
-| vcasc | vcasc | 54 fF |
-| outp, outn | outp, outn | 61.5 fF, 55.9 fF (16 fF between them) |
-| xout emp, emn | xout_emp, xout_emn | 49.5 fF each |
-| xdac bias line | xdac_bias | 1.10 pF |
-| xdac refc | xdac_refc | 15 fF |
-| xdac er, sr | xdac_er, xdac_sr | 23 fF, 9 fF |
-| xdac sm, sb4 to sb0, sh | xdac_sm, xdac_sb4 to xdac_sb0, xdac_sh | |
-| xdac gz | xdac_gz | |
-| xcasc mid | xcasc_mid | 2.8 fF |
-| ibias | ibias | 51 fF |
+| MOS devices | 298 | 98 |
+| npn13G2 devices | 152 | 152 |
+| rppd devices | 173 | 122 |
+| Rfloat lines | 173 | 122 |
 
 The per-unit emitter nodes (em_0 and the like) come out under names made from the PCell's emitter text and are not referred to by any bench.
 
-The bias line carries 1.10 pF, much more than the 0.3 pF that the helper-loop margin was estimated with. Most of it comes from the bias track that runs the full width of every row. The tail carries 1.67 pF for the same reason, from its 2 µm track in every row under the vss mesh. Both should be checked by the helper_stability and bandwidth rows on the extracted core before the floorplan is taken further.
+Every Rfloat line is the body of an rppd resistor. Magic extracts the resistor body (its pres layer) as a node of its own, which connects to nothing, so the capacitance to the body is left on a floating net. The drawing cannot tie it to a supply. The 49 dummy resistors and the second finger of each back-termination are gone, and the 122 bodies left belong to the schematic's resistors. Removing these nets has to happen in the extraction or in the netlist the benches read.
+
+The bias line and the tail still carry most of their capacitance to vss, through the TopMetal1 mesh over the row tracks and through the devices' own strips. The helper loop met its row on the first cut's 1.10 pF bias line. It has not been rerun on this layout.
 
 ## Wire resistance
 
-Extraction is capacitance only, so the high-current paths are estimated by hand from the script's geometry. We use the typical-corner sheet and contact resistances of the kit's Magic extraction rules: Metal1 0.110 Ω/sq, Metal2 to Metal5 0.088 Ω/sq, TopMetal1 0.018 Ω/sq, TopMetal2 0.011 Ω/sq, 9 Ω a cut for Via1 to Via4, 2.2 Ω for TopVia1 and 1.1 Ω for TopVia2. The tech LEF gives the high-corner values (0.103 Ω/sq, 20 Ω a cut), which scale the via terms by 2.2. Where that moves a figure past its limit, it is said below.
+Extraction is capacitance only, so the high-current paths are estimated from the script's geometry by `make layout-estimates` (layout/estimates.py). It takes every sheet resistance, cut resistance and current limit from the kit's tech LEF, the high values: 0.135 Ω/sq on Metal1, 0.103 Ω/sq on Metal2 to Metal5, 0.021 Ω/sq on TopMetal1, 0.0145 Ω/sq on TopMetal2, 20 Ω a cut for Via1 to Via4, 4 Ω for TopVia1 and 2.2 Ω for TopVia2. Every figure in this section comes from that command on the layout of this note.
 
 ### Back-termination paths
 
-Each path runs from the vcc strap above a finger through the finger's via stack, the two fingers in parallel, their output heads and straps, and the bus to the pin. The wire part is the path resistance less the 50 Ω of the two fingers. The near finger's current travels 18 µm of 10 µm bus, and the far finger's a further 8 µm at 10 µm and 24 µm at 4.7 µm.
+Each path runs from the vcc pin on the axis along the strap to the resistor's centre, down its vcc stack, through the resistor and out of its lower head into the plate, and up the pin stack to TopMetal1. The table gives the wire part, without the resistor.
 
-| element (a finger unless stated) | outn | outp |
+| element | outn | outp |
 |---|---|---|
-| vcc stack, 155 cuts Via1 to Via4, 34 TopVia1, 7 TopVia2 | 0.45 Ω | 0.45 Ω |
-| output head, 124 Via1 | 0.073 Ω | 0.073 Ω |
-| Via2, 124 at each finger (outn) or 147 at the pin (outp) | 0.073 Ω | 0.061 Ω |
-| bus, Metal3 (outn) or Metal2 (outp), mirrored | as drawn | as drawn |
-| wire part of the whole path | 0.598 Ω | 0.623 Ω |
+| vcc strap from the axis, TopMetal2 | 0.036 Ω | 0.036 Ω |
+| vcc stack, 310 cuts each of Via1 to Via4, 70 TopVia1, 15 TopVia2 | 0.462 Ω | 0.462 Ω |
+| lower head into the pin stack, Metal1 plate | 0.056 Ω | 0.056 Ω |
+| pin stack, 168 cuts each of Via1 to Via4, 44 TopVia1 | 0.567 Ω | 0.567 Ω |
+| wire part of the whole path | 1.120 Ω | 1.120 Ω |
 
-The two paths differ by 0.025 Ω, inside the 0.05 Ω allowed. Via2 sits in each finger's branch on outn but in the common run on outp, which is the whole difference. If vcc is fed only from the left end of the strap, outn's fingers are on average 16 µm nearer, and 0.018 Ω more comes on top. With the LEF's values the difference becomes 0.055 Ω, so a second pass should equalise the two Via2 counts.
+The two paths are mirror images, so they differ by nothing against the 0.05 Ω allowed. That holds while vcc reaches the strap at the axis or symmetrically about it. Fed from one end of the strap, the paths would differ by 49 µm of strap, 0.07 Ω.
 
 ### Degeneration paths
 
-Each pair device drives its own resistor through a 2.6 µm run of its Metal2 emitter plate (18.5 µm wide), a 164-cut Via1 array in the resistor's upper head, the resistor, and a 164-cut Via1 array in its lower head onto the tail plate.
+Each pair device drives its own resistor through a short run of its Metal2 emitter plate. The resistor's upper head is a Metal1 pad of 8 rows of Via1 under a Metal2 pad, and its lower head a Metal1 pad of 7 rows of Via1 onto the tail plate. The script solves each head as a ladder of Metal1, one rung a row of cuts, and Metal2 where the current leaves upwards. The tail plate stacks four metals and is taken as one node.
 
-| element | resistance |
-|---|---|
-| emitter plate, Metal2 | 0.012 Ω |
-| upper head, 164 Via1 and Metal1 spreading | 0.061 Ω |
-| lower head, 164 Via1 and Metal1 spreading | 0.061 Ω |
-| each of the four paths | 0.134 Ω |
+| device | upper head | upper head and emitter run | lower head | lower head alone | path |
+|---|---|---|---|---|---|
+| bp side, outer | 328 Via1 | 0.080 Ω | 287 Via1 | 0.077 Ω | 0.157 Ω |
+| bp side, inner | 328 Via1 | 0.080 Ω | 287 Via1 | 0.077 Ω | 0.157 Ω |
+| bn side, inner | 328 Via1 | 0.080 Ω | 287 Via1 | 0.077 Ω | 0.157 Ω |
+| bn side, outer | 328 Via1 | 0.080 Ω | 287 Via1 | 0.077 Ω | 0.157 Ω |
 
-All four paths are drawn alike (mirrored about the axis), and each stays under the 0.2 Ω limit at the typical values. With the LEF's 20 Ω a cut they reach 0.29 Ω. Taking the Metal2 emitter plate down over a second rank of Via1 at each head, or widening the heads, would bring them back under 0.2 Ω at that corner too.
+All four paths stay under the 0.2 Ω limit with the LEF's cut resistance.
 
 ### DAC return
 
-Each unit returns through an identical via stack to the TopMetal1 mesh, so only the mesh potential differs from unit to unit. The mesh has a 16 µm stripe on every row and 8 µm columns at the left edge, after columns 3 and 8 and at the right edge. It meets vss only at the pin, at the top of the second column. We solved the mesh as a resistor grid, with 0.2 mA drawn at every unit's stack (0.1 mA at the half unit) at code 31 and the helper's 0.8 mA pull-down on the left column.
+Each unit returns through an identical via stack to the TopMetal1 mesh, so only the mesh potential differs from unit to unit. The mesh has a 16 µm stripe on every row and 8 µm columns at the left edge, after columns 3 and 8 and at the right edge. It meets vss only at the pin, at the top of the second column. The script solves the mesh as a grid of 2 µm squares from the GDS, with 0.2 mA drawn at every unit's stack and at the reference switch (0.1 mA at the half unit) at code 31, and the helper's 0.8 mA pull-down on the left column.
 
-| group | units | mean return against the reference |
-|---|---|---|
-| floor (m) | 59 | −169 µV |
-| b4 | 16 | −181 µV |
-| b3 | 8 | −167 µV |
-| b2 | 4 | −144 µV |
-| b1 | 2 | −183 µV |
-| b0 | 1 | +105 µV |
-| half unit | 1 | −264 µV |
+| group | units | mean against the reference | spread inside the group |
+|---|---|---|---|
+| floor (m) | 59 | −142 µV | 1122 µV |
+| b4 | 16 | −167 µV | 1195 µV |
+| b3 | 8 | −208 µV | 1192 µV |
+| b2 | 4 | −75 µV | 424 µV |
+| b1 | 2 | −149 µV | 684 µV |
+| b0 | 1 | +94 µV | 0 |
+| half unit | 1 | −225 µV | 0 |
 
-Every group is within 0.5 mV of the reference. The spread inside a group is up to 1.3 mV, and it averages out over each group's units.
+Every group is within 0.5 mV of the reference, which sits 2.39 mV above the vss pin. The spread inside a group is up to 1.2 mV, and it averages out over each group's units.
 
 ### Current density
 
-Straps are sized for 40 mA on vcc and vss and 18.3 mA on outp, outn and tail, against the kit's LEF limits (1 mA/µm Metal1, 2 mA/µm Metal2 to Metal5, 15 mA/µm TopMetal1, 16 mA/µm TopMetal2, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1, 10 mA a TopVia2).
+Straps are sized for 40 mA on vcc and vss and 18.3 mA on outp, outn and tail, against the LEF's limits.
 
-| strap | layer | width | current | density |
-|---|---|---|---|---|
-| vcc | TopMetal2 | 10 µm | 40 mA | 4.0 mA/µm |
-| vss, DAC mesh column and pin link | TopMetal1 | 8 µm | 19.1 mA | 2.4 mA/µm |
-| vss, followers' own branch | TopMetal1 | 4 µm | 15.2 mA | 3.8 mA/µm |
-| outp bus | Metal2 | 10 µm (4.7 µm under one finger) | 18.3 mA (9.15 mA) | 1.83 (1.95) mA/µm |
-| outn bus | Metal3 | 10 µm (4.7 µm under one finger) | 18.3 mA (9.15 mA) | 1.83 (1.95) mA/µm |
-| tail trunk, header and edge bus | Metal4 | 10 µm | 18.45 mA | 1.85 mA/µm |
-| tail track, each row | Metal3 | 2 µm | 2.0 mA | 1.0 mA/µm |
-| tail plate, each half | Metal2 to Metal5 | 4 × 2.2 µm | 9.15 mA | 1.04 mA/µm |
-| cascode collector plate | Metal4 | 35.5 µm | 18.3 mA | 0.52 mA/µm |
-| pair collector and cascode emitter plate | Metal4 | 42.9 µm | 18.3 mA | 0.43 mA/µm |
-| pair emitter plate | Metal2 | 18.5 µm | 9.15 mA | 0.49 mA/µm |
-| follower collector plate | Metal4 | 20.7 µm | 7.2 mA | 0.35 mA/µm |
-| follower emitter to bias resistor | Metal2 | 10 µm | 7.2 mA | 0.72 mA/µm |
+| strap | layer | width | current | density | limit |
+|---|---|---|---|---|---|
+| vcc strap | TopMetal2 | 10.0 µm | 40.00 mA | 4.00 mA/µm | 16 mA/µm |
+| vss, DAC mesh column and pin link | TopMetal1 | 8.0 µm | 19.10 mA | 2.39 mA/µm | 15 mA/µm |
+| vss, followers' own branch | TopMetal1 | 4.0 µm | 15.20 mA | 3.80 mA/µm | 15 mA/µm |
+| tail trunk, header and edge bus | Metal4 | 10.0 µm | 18.45 mA | 1.84 mA/µm | 2 mA/µm |
+| tail track, each row | Metal3 | 2.0 µm | 2.00 mA | 1.00 mA/µm | 2 mA/µm |
+| tail plate, each half | Metal2 to Metal5 | 14.4 µm | 9.15 mA | 0.64 mA/µm | 2 mA/µm |
+| pair collector and cascode emitter plate | Metal4 | 42.9 µm | 18.30 mA | 0.43 mA/µm | 2 mA/µm |
+| pair emitter plate | Metal2 | 18.5 µm | 9.15 mA | 0.49 mA/µm | 2 mA/µm |
+| follower collector plate | Metal4 | 20.7 µm | 7.20 mA | 0.35 mA/µm | 2 mA/µm |
+| follower emitter to bias resistor | Metal2 | 10.0 µm | 7.20 mA | 0.72 mA/µm | 2 mA/µm |
+| output plate, into each collector | Metal1 | 18.5 µm | 9.15 mA | 0.49 mA/µm | 1 mA/µm |
+| output plate, along it past the resistor's ends | Metal1 | 4.05 µm | 3.18 mA | 0.78 mA/µm | 1 mA/µm |
+| back-termination lower head | Metal1 | 30.0 µm | 18.30 mA | 0.61 mA/µm | 1 mA/µm |
 
 | via array | cuts | current | capacity |
 |---|---|---|---|
-| termination output head, a finger | 124 Via1 | 9.15 mA | 49.6 mA |
-| termination vcc stack, a finger | 155 Via1 to Via4, 34 TopVia1, 7 TopVia2 | 9.15 mA | 47.6 mA (TopVia1) |
-| outp pin | 147 Via2 | 18.3 mA | 58.8 mA |
-| degeneration head, each | 164 Via1 | 9.15 mA | 65.6 mA |
-| cascode collector strip, a device | 31 Via1, Via2, Via3 | 9.15 mA | 12.4 mA |
+| back-termination vcc stack | 310 Via1, 310 Via2, 310 Via3, 310 Via4, 70 TopVia1, 15 TopVia2 | 18.30 mA | 98.0 mA |
+| output pin stack | 168 Via1, 168 Via2, 168 Via3, 168 Via4, 44 TopVia1 | 18.30 mA | 61.6 mA |
+| degeneration upper head | 328 Via1 | 9.15 mA | 131.2 mA |
+| degeneration lower head | 287 Via1 | 9.15 mA | 114.8 mA |
 | pair collector strip, a device | 38 Via1, Via2, Via3 | 9.15 mA | 15.2 mA |
-| follower collector strip, a device | 15 Via1, Via2, Via3 | 3.6 mA | 6.0 mA |
-| tail track to edge bus, each row | 80 Via3 | 2.0 mA | 32 mA |
-| DAC unit vss stack | 16 Via1 to Via4, 1 TopVia1 | 0.2 mA | 6.4 mA, 1.4 mA |
+| follower collector strip, a device | 15 Via1, Via2, Via3 | 3.60 mA | 6.0 mA |
+| tail track to edge bus, each row | 84 Via3 | 2.00 mA | 33.6 mA |
+| DAC unit vss stack | 16 Via1, 16 Via2, 16 Via3, 16 Via4, 1 TopVia1 | 0.20 mA | 1.4 mA |
 
-The output buses run at 1.83 to 1.95 mA/µm at code 31, close to the Metal2 and Metal3 limit. They are the first straps to widen if the tail current grows.
+The tail trunk and edge bus run at 1.84 mA/µm at code 31, close to the Metal4 limit, and are the first straps to widen if the tail current grows. The output plate carries 0.78 mA/µm on Metal1 where the outer parts of the collectors feed the resistor from beyond its ends.
 
 ## Kit notes
 
 - An npn13G2's substrate ring has no contact. Every unit cell has its own ptap1 on vss, and the followers, the helper and the reference have theirs nearby (the kit's latch-up rule LU.b wants a tie within 20 µm of any N+ Activ).
-- Dummy devices with every terminal on vss are dropped by LVS, so the schematic needs no dummy section.
+- Dummy devices with every terminal on vss are dropped by LVS, so the schematic needs no dummy section. The extraction keeps them, so a dummy costs simulation time.
+- Magic extracts each rppd body as a floating node, so every drawn resistor adds one Rfloat line.
 - TopMetal1 wider than 30 µm needs slits. The vss return is therefore a mesh of stripes, not a plane.
 - Two Metal4 plates wider than 5 µm need 0.6 µm between them. Each emitter plate stops 0.62 µm below the collector plate of the same device.
+- The rppd PCell reaches 0.61 µm below its origin in pSD and EXTBlock, so the back-termination sits 5.2 µm above the cascodes, clear of their substrate rings.
