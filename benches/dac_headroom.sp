@@ -32,41 +32,15 @@ csegn segn 0 50f
 
 .control
 set num_threads=1
-save xcore.tail xcore.xdac.em_0 xcore.xdac.eh xcore.xdac.eb4_0
-+ @q.xcore.xdac.xqm_0.qnpn13g2[ic] @q.xcore.xdac.xqh.qnpn13g2[ic] @q.xcore.xdac.xqb4_0.qnpn13g2[ic]
+
+* SAVED VECTORS
+* The post script finds the DAC units by their nets, so the same deck reads an extracted core.
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir
+source saves.cir
+remcirc
+save $bench_saves
+
 dc vpp 1.9 2.7 2m
-
-* CURRENT AT 0.3 V AND AT 0.6 V
-* Conducting units reach 0.33 V at slow_cold in the transient benches, as bits switch
-* and at the crossings, so 0.3 V leaves a margin. 0.6 V is inside the model card's range.
-let vce = v(xcore.tail) - v(xcore.xdac.em_0)
-let current = @q.xcore.xdac.xqm_0.qnpn13g2[ic]
-let i_low = 0
-let i_high = 0
-meas dc i_low find current when vce = 0.3
-meas dc i_high find current when vce = 0.6
-let change_xqm_0 = 100 * abs(i_high - i_low) / i_high
-echo "unit_current_change_xqm_0_pct = $&change_xqm_0"
-
-let vce = v(xcore.tail) - v(xcore.xdac.eh)
-let current = @q.xcore.xdac.xqh.qnpn13g2[ic]
-let i_low = 0
-let i_high = 0
-meas dc i_low find current when vce = 0.3
-meas dc i_high find current when vce = 0.6
-let change_xqh = 100 * abs(i_high - i_low) / i_high
-echo "unit_current_change_xqh_pct = $&change_xqh"
-
-let vce = v(xcore.tail) - v(xcore.xdac.eb4_0)
-let current = @q.xcore.xdac.xqb4_0.qnpn13g2[ic]
-let i_low = 0
-let i_high = 0
-meas dc i_low find current when vce = 0.3
-meas dc i_high find current when vce = 0.6
-let change_xqb4_0 = 100 * abs(i_high - i_low) / i_high
-echo "unit_current_change_xqb4_0_pct = $&change_xqb4_0"
-
-let worst = max(change_xqm_0, max(change_xqh, change_xqb4_0))
-echo "unit_current_change_pct = $&worst"
+write dac_headroom.raw
 .endc
 .end

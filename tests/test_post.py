@@ -274,6 +274,51 @@ def test_save_file_from_the_command_line(stress_run, tmp_path):
     assert "@q.xcore.xout_xqcasc.qnpn13g2[ic]" in text
 
 
+
+def sweep_plot(slopes, tail_v=(0.2, 0.8), off=()):
+    """A DC sweep of the tail over eight stand-in DAC units, each with current 200 uA * (1 + slope * V_CE)."""
+    tail = np.linspace(tail_v[0], tail_v[1], 61)
+    names, columns, devices = ["v-sweep", "v(tail)"], [tail, tail], []
+    for unit, slope in enumerate(slopes):
+        nets = {"c": "tail", "b": "bias", "e": f"e{unit}", "bn": None}
+        devices.append(netlist.Device("npn13g2", f"xu{unit}", nets, 8, nets, {"nx": "8"}))
+        current = np.zeros_like(tail) if unit in off else 200e-6 * (1 + slope * tail)
+        names += [f"v(e{unit})", f"i(@q.xu{unit}.qnpn13g2[ic])"]
+        columns += [np.zeros_like(tail), current]
+    return rawfile.Plot("DC transfer characteristic", names, np.array(columns).T), devices
+
+
+def test_current_change_known_value_in_both_orders():
+    slopes = [0.001] * 8
+    slopes[5] = 0.02
+    plot, devices = sweep_plot(slopes, off=(6,))
+    for order in (devices, devices[::-1]):
+        change, where = stress.current_change(plot, order, 0.3, 0.6)
+        assert change == pytest.approx(100 * 0.02 * 0.3 / (1 + 0.02 * 0.6), rel=1e-6)
+        assert where == "xu5"
+
+
+def test_current_change_skips_units_that_are_off():
+    slopes = [0.001] * 8
+    slopes[2] = 0.05
+    plot, devices = sweep_plot(slopes, off=(2,))
+    change, where = stress.current_change(plot, devices, 0.3, 0.6)
+    assert change == pytest.approx(100 * 0.001 * 0.3 / (1 + 0.001 * 0.6), rel=1e-6)
+    assert where != "xu2"
+
+
+def test_current_change_needs_the_whole_range_and_its_vectors():
+    plot, devices = sweep_plot([0.001] * 8, tail_v=(0.35, 0.8))
+    with pytest.raises(ValueError):
+        stress.current_change(plot, devices, 0.3, 0.6)
+    plot, devices = sweep_plot([0.001] * 8)
+    renamed = [device._replace(name="xother") if device.name == "xu3" else device for device in devices]
+    with pytest.raises(rawfile.RawError):
+        stress.current_change(plot, renamed, 0.3, 0.6)
+    plot, devices = sweep_plot([0.001] * 8, off=tuple(range(8)))
+    with pytest.raises(netlist.NetlistError):
+        stress.current_change(plot, devices, 0.3, 0.6)
+
 def test_truncated_raw_fails(stress_run, tmp_path):
     data = (stress_run / "stress_case.raw").read_bytes()
     broken = tmp_path / "broken.raw"

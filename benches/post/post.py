@@ -19,6 +19,11 @@ EYE_START_S = 1e-9
 EYE_PERIODS = 2
 UNIT_S = 40e-12
 
+# Conducting DAC units reach 0.33 V at slow_cold in the transient benches, as bits switch
+# and at the crossings, so 0.3 V leaves a margin. 0.6 V is inside the model card's range.
+HEADROOM_LOW_V = 0.3
+HEADROOM_HIGH_V = 0.6
+
 
 def folder():
     path = os.environ.get("SIGNOFF_DIR")
@@ -140,8 +145,17 @@ def run_resistors():
     print(f"# resistor_current_pct at {where}")
 
 
+def run_dac_headroom():
+    run = folder()
+    devices = netlist.devices(os.path.join(run, "run.sp"), (stress.BIPOLAR,), search=[run, os.getcwd()])
+    plot = rawfile.last(os.path.join(run, "dac_headroom.raw"), "dc")
+    change, where = stress.current_change(plot, devices, HEADROOM_LOW_V, HEADROOM_HIGH_V)
+    print(f"unit_current_change_pct = {change:.4f}")
+    print(f"# unit_current_change_pct at {where}")
+
+
 BENCHES = {"ac": run_ac, "thd": run_thd, "eye": run_eye, "power": run_power,
-           "trim": run_trim, "dac": run_dac, "resistors": run_resistors}
+           "trim": run_trim, "dac": run_dac, "resistors": run_resistors, "dac_headroom": run_dac_headroom}
 
 
 def main(argv=None):

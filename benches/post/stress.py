@@ -124,3 +124,25 @@ def figures(plot, devices, dac=True):
                 high, where = stress, device.name
         result["mos_vmax_v"] = (high, where)
     return result
+
+
+def current_change(plot, devices, low_v, high_v):
+    """Worst change of a conducting DAC unit's collector current between V_CE = low_v and
+    high_v over a sweep, in percent of the current at high_v, with the unit's name."""
+    worst, where = -np.inf, ""
+    for device in dac_units(devices):
+        vce = _voltage(plot, device.nets["c"]) - _voltage(plot, device.nets["e"])
+        current = np.real(plot[current_vector(device, "ic")]) / device.emitters
+        vce = np.broadcast_to(vce, current.shape)
+        if np.max(current) < CONDUCTING_A_PER_EMITTER:
+            continue
+        if np.min(vce) > low_v or np.max(vce) < high_v:
+            raise ValueError(f"the sweep takes {device.name} over {np.min(vce):.3f}-{np.max(vce):.3f} V only")
+        order = np.argsort(vce)
+        low, high = np.interp([low_v, high_v], vce[order], current[order])
+        change = 100 * abs(high - low) / high
+        if change > worst:
+            worst, where = change, device.name
+    if where == "":
+        raise netlist.NetlistError("no DAC unit conducts in the sweep")
+    return worst, where

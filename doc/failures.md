@@ -80,7 +80,7 @@ The conducting cascode at fast_hot sits at the model card's 0.4 V floor in all t
 
 The lowest DAC V_CE counted every instant at which a unit's V_BE was at least 0.6 V. That includes units whose switch is off and whose emitter floats, and it printed 0.17 V at slow_cold. Judging conduction by the emitter current alone still counted units being switched off, which charge their emitter node while their collector current reverses, and printed -0.14 V (`trim` bench at slow_cold). A unit now counts while its emitter and its collector each carry at least 5 uA an emitter, a fifth of the design density. The DAC units are found as the npn13G2 whose collectors share the most common collector net, so the figure also works on an extracted core.
 
-The figure is now 0.332 V at slow_cold in the `trim` bench, at a bit unit while it switches, and 0.327 V in the `eye` and `thd` benches at slow_cold, at the crossings. Settled floor units sit at 0.35-0.38 V. This is below the model card's 0.4 V, and we did not raise the headroom. The `dac_headroom` bench sweeps the follower inputs through the core's ports at code 16 and shows that a floor unit, the half unit and a bit unit move by 0.19-0.22% between V_CE = 0.3 V and 0.6 V at every corner (`signoff sim signoff/aquel.toml dac_headroom`). The row `dac_compliance` holds this at 0.5%. Below 0.4 V the figure rests on the model's own extrapolation.
+The figure is now 0.332 V at slow_cold in the `trim` bench, at a bit unit while it switches, and 0.327 V in the `eye` and `thd` benches at slow_cold, at the crossings. Settled floor units sit at 0.35-0.38 V. This is below the model card's 0.4 V, and we did not raise the headroom. The `dac_headroom` bench sweeps the follower inputs through the core's ports at code 16, and its post script finds the conducting units by their nets. The worst of them moves by 0.19-0.22% between V_CE = 0.3 V and 0.6 V over the corners (`signoff sim signoff/aquel.toml dac_headroom --corner CORNER`). The row `dac_compliance` holds this at 0.5%. Below 0.4 V the figure rests on the model's own extrapolation.
 
 ## Slow settling after each transition in the eye
 
