@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIG := signoff/aquel.toml
 
-.PHONY: all cosim stimulus test signoff check trim layout layout-png layout-estimates clean
+.PHONY: all cosim stimulus test signoff check trim crossed layout layout-png layout-estimates clean
 
 all: cosim
 
@@ -51,6 +51,26 @@ check: test signoff
 # Main job: the whole driver trims itself at the typical corner.
 trim: all
 	signoff sim $(CONFIG) trim --corner tt
+
+# Short benches at the crossed corners, kept as a record beside CI and not part of check.
+# Mismatch is left out except for a few comparator samples, and two simulations run at once.
+# The passive crossings run again at both supply extremes on the benches that headroom and
+# stress move. THD and eye come late because they take the longest. The DAC mismatch run
+# is kept to the two crossings with the least trim reach.
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := fast_hot_low,slow_cold_high,passives_slow_cold,passives_slow_hot,passives_fast_cold,passives_fast_hot
+CROSSED_BENCHES := ac level_shift_step dac dac_helper_loop offset power trim
+CROSSED_LOW := passives_slow_cold_low,passives_slow_hot_low,passives_fast_cold_low,passives_fast_hot_low
+CROSSED_HIGH := passives_slow_cold_high,passives_slow_hot_high,passives_fast_cold_high,passives_fast_hot_high
+
+crossed: all
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2 --out build/crossed/nominal
+	signoff sim $(CROSSED) offset --corner $(CROSSED_CORNERS) --samples 5 -j 2 --out build/crossed/offset
+	signoff sim $(CROSSED) ac dac trim --corner $(CROSSED_LOW),$(CROSSED_HIGH) --samples 0 -j 2 --out build/crossed/supply
+	signoff sim $(CROSSED) power --corner $(CROSSED_HIGH) -j 2 --out build/crossed/power_high
+	signoff sim $(CROSSED) thd eye --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/thd_eye
+	signoff sim $(CROSSED) thd --corner passives_fast_cold_low -j 2 --out build/crossed/thd_low
+	signoff sim $(CROSSED) dac --corner passives_fast_hot_low,passives_slow_cold_low --samples 30 -j 2 --out build/crossed/dac_mismatch
 
 clean:
 	rm -rf build
