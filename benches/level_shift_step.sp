@@ -1,69 +1,34 @@
-level shifter step response into the output pair input
-
-vcc vcc 0 {vdd}
-vls vcc vcc_ls 0
+level shifter step response into the output pair, from the pins of the whole driver
+.include benches/lib/harness.inc
+.include benches/lib/supplies.inc
+.include benches/lib/codes.inc
 
 * SOURCE
 * The open-circuit source swings +-600 mV differential (+-300 mV at the pins),
 * then +-60 mV for the small step. Edges are 15 ps, 0 to 100%.
-vstp stp mid dc 0 pwl(0 -0.3 0.5n -0.3 0.515n 0.3 1.5n 0.3 1.515n -0.3 2.5n -0.3 2.515n -0.03 3.5n -0.03 3.515n 0.03 4.5n 0.03) ac 0.5
-vstn mid stn dc 0 pwl(0 -0.3 0.5n -0.3 0.515n 0.3 1.5n 0.3 1.515n -0.3 2.5n -0.3 2.515n -0.03 3.5n -0.03 3.515n 0.03 4.5n 0.03) ac 0.5
-rsrcp stp inp 50
-rsrcn stn inn 50
-rmid mid 0 1meg
+vstimp stimp mid dc 0 pwl(0 -0.3 0.5n -0.3 0.515n 0.3 1.5n 0.3 1.515n -0.3 2.5n -0.3 2.515n -0.03
++ 3.5n -0.03 3.515n 0.03 4.5n 0.03) ac 0.5
+vstimn stimn mid dc 0 pwl(0 0.3 0.5n 0.3 0.515n -0.3 1.5n -0.3 1.515n 0.3 2.5n 0.3 2.515n 0.03
++ 3.5n 0.03 3.515n -0.03 4.5n -0.03) ac 0.5 180
 
-* DEVICES UNDER TEST
-xterm inp inn vcm_in vcc 0 input_term
-xpre inp inn pp pn vcc 0 preamp
-xshift pp pn bp bn vcc_ls 0 level_shift
-
-* WIRE LOADS
-cwinp inp 0 15f
-cwinn inn 0 15f
-cwpp pp 0 8f
-cwpn pn 0 8f
-cwbp bpl 0 12f
-cwbn bnl 0 12f
-
-* LOAD CURRENT SENSE AND TEST CURRENT
-vsbp bp bpl 0
-vsbn bn bnl 0
-itestp 0 bp dc 0 ac 0
-itestn 0 bn dc 0 ac 0
-
-* OUTPUT STAGE
-* The DAC is replaced by a 45 ohm resistor (about 14 mA at tt) to keep the run short.
-xout bpl bnl tail outp outn vcasc vcc 0 output_stage
-xcasc vcasc vcc 0 cascode_bias
-xrtail tail 0 0 rppd w=20e-6 l=3.2e-6
-cwtail tail 0 25f
-cwcasc vcasc 0 10f
-cwoutp outp 0 15f
-cwoutn outn 0 15f
-
-* SEGMENT LOAD
-rsegp outp segp 20
-csegp segp 0 50f
-rsegn outn segn 20
-csegn segn 0 50f
+* TEST CURRENT
+* A differential current into the output pair's bases gives the impedance of that node.
+itestp 0 xdut.xcore.bp dc 0 ac 0
+itestn 0 xdut.xcore.bn dc 0 ac 0
 
 .control
-set num_threads=1
-save v(bp) v(bn) v(bpl) v(pp) v(pn) v(inp) v(inn) v(stp) v(stn) v(tail) v(vcc) i(vls) i(vsbp)
-tran 0.5p 4.5n
+save xdut.xcore.bp xdut.xcore.bn xdut.pp xdut.pn inp inn stimp stimn vcc
+tran 1p 4.5n
 
-let vod = v(bp) - v(bn)
+let vod = v(xdut.xcore.bp) - v(xdut.xcore.bn)
 
 * STATIC LEVELS
-meas tran follower_current avg i(vls) from=0.2n to=0.45n
-meas tran tail_v avg v(tail) from=0.2n to=0.45n
-meas tran high_v avg v(bn) from=0.2n to=0.45n
-meas tran low_v avg v(bp) from=0.2n to=0.45n
+meas tran high_v avg v(xdut.xcore.bn) from=0.2n to=0.45n
+meas tran low_v avg v(xdut.xcore.bp) from=0.2n to=0.45n
 let pin_cm = (v(inp) + v(inn)) / 2
-let load_drop = 2 * v(vcc) - v(pp) - v(pn)
+let load_drop = 2 * v(vcc) - v(xdut.pp) - v(xdut.pn)
 meas tran pin_cm_v avg pin_cm from=0.2n to=0.45n
 meas tran preamp_swing_v avg load_drop from=0.2n to=0.45n
-let ls_bias_ma = 1000 * follower_current / 2
 let ls_high_v = high_v
 let ls_low_v = low_v
 let ls_pin_cm_v = pin_cm_v
@@ -104,15 +69,15 @@ let ls_small_overshoot_pct = 100 * (small_peak - small_final) / small_swing
 let ls_small_rise_ps = 1e12 * (s90 - s10)
 
 * FOLLOWER STRESS
-let vce_high = v(vcc) - v(bp)
-let vce_low = v(vcc) - v(bn)
+let vce_high = v(vcc) - v(xdut.xcore.bp)
+let vce_low = v(vcc) - v(xdut.xcore.bn)
 let ls_vce_peak_v = vecmax(vce_high) gt vecmax(vce_low) ? vecmax(vce_high) : vecmax(vce_low)
 let ls_swing_v = rise_swing
 
 * CHECKS
 * Each flag starts set, so a measure that failed above leaves it set and stops the run.
 let bad = 1
-let bad = (rise_swing lt 0.2) + (fall_swing lt 0.2) + (small_swing lt 0.02) + (ls_rise_ps le 0) + (ls_fall_ps le 0) + (ls_small_rise_ps le 0) + (ls_overshoot_pct lt -20) + (ls_small_overshoot_pct lt -20) + (ls_bias_ma lt 1) + (ls_bias_ma gt 20) + (ls_vce_peak_v le 0) + (ls_high_v le ls_low_v) + (ls_pin_cm_v le 1) + (ls_preamp_swing_v le 0.1)
+let bad = (rise_swing lt 0.2) + (fall_swing lt 0.2) + (small_swing lt 0.02) + (ls_rise_ps le 0) + (ls_fall_ps le 0) + (ls_small_rise_ps le 0) + (ls_overshoot_pct lt -20) + (ls_small_overshoot_pct lt -20) + (ls_vce_peak_v le 0) + (ls_high_v le ls_low_v) + (ls_pin_cm_v le 1) + (ls_preamp_swing_v le 0.1)
 if bad gt 0
   echo "ERROR: level_shift_step could not measure the step response"
   quit 1
@@ -122,7 +87,6 @@ echo "ls_rise_ps = $&ls_rise_ps"
 echo "ls_fall_ps = $&ls_fall_ps"
 echo "ls_small_overshoot_pct = $&ls_small_overshoot_pct"
 echo "ls_small_rise_ps = $&ls_small_rise_ps"
-echo "ls_bias_ma = $&ls_bias_ma"
 echo "ls_high_v = $&ls_high_v"
 echo "ls_low_v = $&ls_low_v"
 echo "ls_pin_cm_v = $&ls_pin_cm_v"
@@ -132,7 +96,7 @@ echo "ls_vce_peak_v = $&ls_vce_peak_v"
 
 * BANDWIDTH
 ac dec 40 1e8 200e9
-let gain_db = db(v(bp,bn) / v(stp,stn))
+let gain_db = db((v(xdut.xcore.bp) - v(xdut.xcore.bn)) / (v(stimp) - v(stimn)))
 meas ac gain_low find gain_db at=1e8
 meas ac gain_max max gain_db
 let gain_cut = gain_low - 3
@@ -149,50 +113,35 @@ end
 echo "ls_bw_ghz = $&ls_bw_ghz"
 echo "ls_peak_db = $&ls_peak_db"
 
-* FOLLOWER AND LOAD IMPEDANCE
-* A differential test current into bp and bn splits between the followers and
-* the load, and the sense sources give the load share. The follower output is
-* taken as an inductance and the load as a capacitance at 50 GHz, and the
-* series resistance of both at their resonance sets the damping. The emitter
-* capacitors of the output pair make its input resistance negative over part
-* of the band, so the lowest series resistance is printed too.
-alter vstp ac=0
-alter vstn ac=0
-alter itestp ac=1
-alter itestn ac=-1
-ac dec 40 1e9 400e9
-let zout = v(bp) / (1 - i(vsbp))
-let zload = v(bpl) / i(vsbp)
-let rsum = real(zout + zload)
-let lout = imag(zout) / (2 * pi * frequency)
-let cload = -1 / (imag(zload) * 2 * pi * frequency)
-let rout = real(zout)
-meas ac zout_low find rout at=1e9
-meas ac lout_ph find lout at=50e9
-meas ac cload_ff find cload at=50e9
-let ls_zout_ohm = zout_low
-let ls_lout_ph = 1e12 * lout_ph
-let ls_cload_ff = 1e15 * cload_ff
-let f0 = 1 / (2 * pi * sqrt(lout_ph * cload_ff))
-meas ac rdamp find rsum at=f0
-let ls_f0_ghz = f0 / 1e9
-let ls_rdamp_ohm = rdamp
-let ls_zeta = rdamp / (2 * sqrt(lout_ph / cload_ff))
-let ls_rsum_min_ohm = vecmin(rsum)
+* NODE IMPEDANCE
+* The follower output is inductive and the pair input capacitive, so the impedance
+* of the base node peaks at their resonance. The peak over the low-frequency value,
+* and the frequency of the peak, show how well the follower is damped.
+alter vstimp ac=0
+alter vstimn ac=0
+alter itestp ac=0.5
+alter itestn ac=-0.5
+ac dec 40 1e8 400e9
+let znode = mag(v(xdut.xcore.bp) - v(xdut.xcore.bn))
+meas ac zlow find znode at=1e8
+meas ac zmax max znode
+* The peak itself is no crossing, so its frequency is taken where the rising edge
+* reaches 0.999 of it.
+let zedge = 0.999 * zmax
+meas ac fpeak when znode=zedge rise=last
+let ls_zlow_ohm = zlow
+let ls_zpeak_db = db(zmax / zlow)
+let ls_fpeak_ghz = fpeak / 1e9
 
 let bad = 1
-let bad = (ls_zout_ohm le 0) + (ls_lout_ph le 0) + (ls_cload_ff le 0) + (ls_f0_ghz le 0) + (ls_zeta le 0)
+let bad = (ls_zlow_ohm le 0) + (ls_fpeak_ghz le 0)
 if bad gt 0
-  echo "ERROR: level_shift_step could not measure the follower impedance"
+  echo "ERROR: level_shift_step could not measure the node impedance"
   quit 1
 end
-echo "ls_zout_ohm = $&ls_zout_ohm"
-echo "ls_lout_ph = $&ls_lout_ph"
-echo "ls_cload_ff = $&ls_cload_ff"
-echo "ls_f0_ghz = $&ls_f0_ghz"
-echo "ls_rdamp_ohm = $&ls_rdamp_ohm"
-echo "ls_zeta = $&ls_zeta"
-echo "ls_rsum_min_ohm = $&ls_rsum_min_ohm"
+echo "ls_zlow_ohm = $&ls_zlow_ohm"
+echo "ls_zpeak_db = $&ls_zpeak_db"
+echo "ls_fpeak_ghz = $&ls_fpeak_ghz"
 .endc
 
 .end
