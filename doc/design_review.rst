@@ -123,6 +123,31 @@ in ``signoff/pending``.
      - minor
      - Recounted with wcs values.
      - Row ``bandwidth`` at slow_hot.
+   * - The layout plan sized vcc and vss for 18 mA, the output stage alone, while the
+       core also carries both followers and the cascode bias, about 36 mA at code 31.
+       A 9 um Metal2 strap would run at 4 mA/um against the 2 mA/um of the LEF.
+     - serious
+     - vcc and vss sized for 40 mA, and the followers return on their own branch.
+     - Current-density table in the layout note, printed by ``make layout-estimates``
+       from the layout script's own widths and cut counts.
+   * - The helper loop crosses over near 0.6 GHz, a drawn array adds capacitance at
+       refc and on the bias line, and its bench instantiated the schematic tail_dac
+       with the tail held by an ideal source, so no extracted capacitance reached the
+       locked 10% row.
+     - serious
+     - refc kept short beside the reference units with the long run on ibias, and the
+       helper bench driven through the whole driver's pins. Run that way, the real
+       tail node Miller-multiplies the units' C_mu on the bias line and the overshoot
+       was 21% at tt, so the gate capacitor went from 0.6 to 1.35 pF.
+     - Row ``helper_stability`` on the extracted core at every corner.
+   * - At slow_hot a 2 mV spread in the DAC's vss return moves a unit by about 2.4%,
+       and 0.25 ohm between the back-termination paths takes the trim budget past
+       5%. Extraction is capacitance only, so no simulation sees either term.
+     - serious
+     - Bit-group returns within 0.5 mV of the reference's, back-termination paths
+       within 0.05 ohm of each other, both terms in the budget (+-4.65%).
+     - Estimates from ``make layout-estimates`` in the layout note, and the swing
+       rows on the extracted core.
    * - A single Nx=10 cascode carries 1.53 mA an emitter at tt and 1.83 mA at code
        31, at V_CE 0.43-0.55 V, against the kit cell's 1.5 mA an emitter at 0.5 V.
      - serious

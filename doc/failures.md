@@ -106,3 +106,33 @@ The kit's KLayout resistor cells rate rppd at 1.2 mA and rsil at 2 mA per um of 
 | output pair degeneration | 20 um | 9.15 mA | 24.0 mA | 38% | fast_hot |
 | cascode bias divider | 2 um | 0.61 mA | 2.4 mA | 25% | fast_cold |
 | tail bleed, DAC reference and units, sense divider, comparator | 0.5-2 um | | | 20% or less | |
+
+## Helper loop overshoot with the real tail node
+
+The helper loop's bench used to hold the tail at 0.6 V with an ideal source and gave 5.5% overshoot. Driven through the whole driver's pins instead, with the tail loaded by the output pair, it gave 17.5% at code 0 and 21.0% at code 31 (`dac_helper_loop` bench at tt, schematic). The bias line itself overshot by the same amount. The tail falls by about 2.4 mV for every 1 mV that the bias line rises, so the C_mu of the 91 units is Miller-multiplied about 3.4 times onto the bias line, and the non-dominant pole moved down. The gate capacitor went from 0.6 pF to 1.35 pF (30 um square), which gives 0.6% at tt on the schematic with a settling time of 2.3 ns (same bench). A 1.2 pF version gave 2.7% and a 2.4 pF one no overshoot at all (scratch copies of that run at code 31).
+
+## Core layout, first cut
+
+Each of these stopped `signoff run signoff/driver_core.toml --only drc,lvs` until it was mended in layout/driver_core.py.
+
+- Cells placed with `DTrans(x, y)` on floats came out rotated and mirrored, because that form is not a plain shift. Placement now uses `DTrans(DVector(x, y))`.
+- Via cuts off the 5 nm grid (1,488 each on Via2 and Via3). Cut origins are snapped to the grid.
+- The mirror helper left out the axis offset, which gave M2.c1 and M3.c1 errors.
+- The switch gate stubs used the tracks' relative height, which shorted all five code nets to vss. LVS reported the ports code4 and code3 as shorted on the substrate's net.
+- The helper's gate capacitor grew from 20 to 30 um while the core was drawn, and at its fixed place it overlapped the gz stack. Its position now follows its size.
+- The Nx=1 reference units at a 7.0 um pitch left 0.30 um between their pSD (pSD.b). The pitch is 7.1 um.
+- TopMetal1 wider than 30 um needs slits (Slt.c.TM1), so the DAC's vss return is a mesh of stripes.
+- The helper NMOS was more than 20 um from a substrate tie (LU.b). A ptap1 was added beside it.
+- Wide Metal4 plates need 0.6 um between them (M4.f), TopMetal1 needs its own spacing (TM1.b), and one TopMetal2 pad was under its minimum width (TM2.a).
+- After the cascodes went to Nx=10 the script still spaced them for Nx=8, and outp and outn shorted to the substrate. The spacing is now taken from their size.
+- With 15 um helper fingers, the helper's vdd via stack landed on row 5's code0 track, and LVS found code0 shorted to vdd.
+
+## Output node and extraction cost of the first drawn core
+
+The first cut put 61.5 fF of wiring on outp and 55.9 fF on outn, 16 fF of it between them, because the interleaved back-termination fingers made the two output buses cross and run side by side. The whole driver's bandwidth on the extracted core fell from 38.4 GHz (schematic) to 21.5 GHz at tt (scratch configuration with the core's layout key, `ac` bench). Each back-termination is now one resistor over its own cascodes, mirrored about the core's axis with vcc fed on the axis, and the outputs leave on TopMetal1. That gives 23.4 fF a side and 0.02 fF between them (`signoff extract signoff/driver_core.toml driver_core`). The terminations are no longer interleaved. Their centres are 49 um apart, and a process gradient across that distance is well under the 0.05 ohm allowed between the two paths, which the estimate meets at 0.000 ohm by symmetry (`make layout-estimates`). Random mismatch of the two resistors is in the `dac` bench's mismatch rows.
+
+The first extraction also simulated slowly. One `dac` bench run at tt took 161 s against 12 s on the schematic, and a 30 ns transient of the helper loop took 100 s against 18 s (scratch copies of those runs, single thread). Three causes were found by editing copies of the extracted netlist.
+
+- Every rppd body is a floating node of its own in the extraction, tied to ground through 1e15 ohm and coupled to its neighbours. Removing those nodes cut the DC run from 45 s to 15 s. They belong to real resistors, so they stay, and the first cut's 49 dummy resistors were removed instead.
+- Each DAC switch slice was extracted as two fingers, 298 MOS devices in all. The slices are now single 16 um fingers, 98 devices.
+- The dummy units with every terminal on vss have self-heating at zero power, which slows convergence. With `selft=0` on them only, the DC run took 70 s instead of 161 s. The extracted netlist carries no such parameter, so the dummies stay as they are.
