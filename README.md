@@ -46,9 +46,19 @@ The main job, the whole driver trimming itself at the typical corner (transistor
 
     make trim
 
-The tests, which are also what CI runs: the unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending:
+The drawn core, its picture and the hand estimates of what extraction leaves out (wire resistance, return potentials, current density):
+
+    make layout
+    make layout-png
+    make layout-estimates
+
+The tests, which are also what CI runs: the unit tests of the measurement code, then the core's layout, then `signoff run` on every configuration in signoff/ (signoff/aquel.toml for every bench on the extracted core, signoff/driver_core.toml for the core's DRC, LVS, extraction and its own bandwidth row), then the open items in signoff/pending:
 
     make check
+
+The crossed-corner record, outside CI (doc/corners.md):
+
+    make crossed
 
 ## Tools
 
@@ -59,6 +69,8 @@ The project needs these tools, found on PATH or under PDK_ROOT:
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 | the trim logic, compiled by `make cosim` and run inside ngspice |
+| KLayout 0.30 | the drawn core, from the kit's PCells (`make layout`) |
+| Magic 8.3 and netgen 1.5 | extraction and LVS, run by `signoff` |
 | IHP SG13G2 PDK 0.3.0 | devices and models, under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
 
@@ -70,7 +82,8 @@ The project needs these tools, found on PATH or under PDK_ROOT:
 |---|---|
 | circuit/ | one SPICE subcircuit per block, aquel.spice on top |
 | benches/ | ngspice decks, shared deck fragments in lib/, measurement scripts in post/ |
+| layout/ | driver_core.py (the drawn core), its picture and its estimates |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
-| signoff/ | aquel.toml, the specification's limits (aquel.limits.toml, locked), and pending |
-| tests/ | unit tests of the measurement scripts, with their inputs in cases/ |
-| doc/ | design notes, the design review table and the failure log |
+| signoff/ | aquel.toml and driver_core.toml, the specification's limits (the locked .limits.toml files), and pending |
+| tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
+| doc/ | design notes, the layout note, the crossed-corner record, the design review table and the failure log |

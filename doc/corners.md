@@ -2,7 +2,7 @@
 
 The five sign-off corners move process, supply and temperature together: the slow process with the low supply and the fast process with the high one. The specification's ranges also allow the other pairings, and a design that leans on resistors for its bias, swing and trim can behave differently when the passives and the bipolars move apart. We therefore ran the short benches of the driver once at six crossed corners, and the passive crossings again at both supply extremes. These runs are a record beside CI and gate nothing.
 
-Every figure here is on the schematic with the estimated wire loads, as no layout is extracted yet. Mismatch is off except where a table says otherwise.
+Every figure here is on the schematic with the estimated wire loads, made before the core was drawn, on the design as it then stood: two Nx=8 cascodes a side, 6 um pre-amplifier loads and tail, and the follower bench driving the three core blocks alone. The cascodes, the pre-amplifier resistors and the follower bench have changed since, and signoff/aquel.toml now simulates the extracted core, so `make crossed` no longer repeats these runs exactly. Mismatch is off except where a table says otherwise.
 
 ## Corners
 
@@ -102,7 +102,7 @@ The DAC search emulation was run with 30 mismatch samples at the two crossings w
 
 ## What stopped working
 
-The follower ringing bench gave no value at any corner, crossed or not. ngspice stopped with "unknown subckt: level_shift", because the bench instantiates the level shifter, the output stage and the cascode bias alone, while the configuration lists driver_core as the cell and supplies only listed cells and their contents to a deck that names them. The same failure comes from `signoff sim signoff/aquel.toml level_shift_step --corner tt`, so the follower_ringing row is unmeasured in the project's own configuration too. We mended the bench, not the circuit, by including the three block schematics in the deck. The row then reads 0.93-2.03% at the six crossings (level_shift run) and 0.40-2.80% at the five sign-off corners, worst at slow_cold (reference run). When the core is drawn, this bench still simulates the schematics of the three blocks, which should be kept in mind.
+The follower ringing bench gave no value at any corner, crossed or not. ngspice stopped with "unknown subckt: level_shift", because the bench instantiates the level shifter, the output stage and the cascode bias alone, while the configuration lists driver_core as the cell and supplies only listed cells and their contents to a deck that names them. The same failure comes from `signoff sim signoff/aquel.toml level_shift_step --corner tt`, so the follower_ringing row is unmeasured in the project's own configuration too. We mended the bench, not the circuit, by including the three block schematics in the deck. The row then reads 0.93-2.03% at the six crossings (level_shift run) and 0.40-2.80% at the five sign-off corners, worst at slow_cold (reference run). Since then the bench drives the whole driver from its pins and probes the output pair's bases inside the core, so it simulates the extracted core like every other bench.
 
 The DAC search emulation stopped at passives_fast_hot_low, sample 22 (dac_mismatch run), with "Transient op failed, timestep too small" at the first point of the sweep at -300 mV, code 0, on the pre-amplifier device xqp, which is then off. The log also shows the HBT temperature limiter receiving NaN, the self-heating trap at near-zero current that the Tool notes for this machine (ngspice) describe. The rows swing_low_mismatch and swing_high_mismatch are therefore unmeasured at that crossing. A scratch copy of that run (under /tmp/crossed_dac22, not kept) failed the same way when rerun, and also when an operating point at code 31 with the input already flipped came first. Sweeping the same polarity from code 31 down to 0 converged at all 32 codes. The operating point exists, and the trap is in how the sweep reaches it. The smallest change is in the bench, not the circuit: run the -300 mV sweep from code 31 downwards and let the post script sort the codes. We did not make that change here, since it touches the project's bench and script.
 
@@ -119,4 +119,4 @@ The lowest bandwidth of all these runs, 32.1 GHz at passives_fast_hot_low, is ab
 
 ## Not run
 
-The 30-sample mismatch runs of the comparator were not repeated at the crossings. The DAC mismatch run covers only two crossings, and THD only the six crossings and passives_fast_cold_low. The model and logic rows have nothing built to run. No layout exists, so nothing here is extracted.
+The 30-sample mismatch runs of the comparator were not repeated at the crossings. The DAC mismatch run covers only two crossings, and THD only the six crossings and passives_fast_cold_low. The model and logic rows have nothing built to run. Nothing here is extracted.
