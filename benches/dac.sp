@@ -21,9 +21,12 @@ write dac_sense.raw
 alter vbusy dc = 0
 dc vcode 0 31 1
 write dac_plus.raw
+* This sweep runs from code 31 down. Starting at code 0 with the input flipped, one
+* mismatch sample at a crossed corner lost the operating point of the pre-amplifier's
+* off device.
 alter vinp dc = -0.3
 alter vinn dc = 0.3
-dc vcode 0 31 1
+dc vcode 31 0 -1
 write dac_minus.raw
 .endc
 .end

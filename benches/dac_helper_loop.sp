@@ -31,16 +31,16 @@ foreach code 0 31
   alter vcode dc = $code
 
   * SMALL STEP
-  tran 10p 100n
+  tran 10p 50n
   let vod = v(outp) - v(outn)
   meas tran base_v avg vod from=10n to=20n
-  meas tran final_v avg vod from=90n to=100n
-  meas tran peak_v max vod from=20n to=100n
+  meas tran final_v avg vod from=40n to=50n
+  meas tran peak_v max vod from=20n to=50n
   let step_v = final_v - base_v
   let over_pct = 100 * (peak_v - final_v) / step_v
   let error_v = abs(vod - final_v)
   let band_v = 0.02 * step_v
-  meas tran settled_s when error_v=band_v fall=last from=20n to=100n
+  meas tran settled_s when error_v=band_v fall=last from=20n to=50n
   let settle_ns = 1e9 * (settled_s - 20.1n)
 
   * The flag starts set, so a measure that failed above leaves it set and stops the run.

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
 import eye  # noqa: E402
 import logfigures  # noqa: E402
 import netlist  # noqa: E402
+import post  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
 import resistors  # noqa: E402
@@ -452,3 +453,21 @@ def test_settling_rejects_short_or_garbled_record():
     with pytest.raises(ValueError):
         eye.settling(time[::-1], signal, bits, UNIT, START, delay)
 
+
+
+def test_sweep_in_code_order_from_either_direction():
+    codes = np.arange(32.0)
+    values = 0.02 * codes
+    upward = post.sweep({"v(code)": codes, "v(outp)": values}, "v(outp)")
+    downward = post.sweep({"v(code)": codes[::-1], "v(outp)": values[::-1]}, "v(outp)")
+    assert np.allclose(upward, values)
+    assert np.allclose(downward, values)
+
+
+def test_sweep_needs_every_code_once():
+    codes = np.arange(32.0)
+    codes[5] = 6
+    with pytest.raises(logfigures.FigureError):
+        post.sweep({"v(code)": codes, "v(outp)": codes}, "v(outp)")
+    with pytest.raises(logfigures.FigureError):
+        post.sweep({"v(code)": np.arange(31.0), "v(outp)": np.arange(31.0)}, "v(outp)")

@@ -99,11 +99,11 @@ def searched(log, *names):
 
 
 def sweep(plot, name):
-    """Values of a node at codes 0..31 of one DC sweep, checked against the code node."""
+    """Values of a node at codes 0..31 of one DC sweep, in code order, checked against the code node."""
     codes = np.rint(np.real(plot["v(code)"])).astype(int)
-    if list(codes) != list(range(32)):
-        raise logfigures.FigureError("the sweep does not cover codes 0..31 in order")
-    return np.real(plot[name])
+    if sorted(codes) != list(range(32)):
+        raise logfigures.FigureError("the sweep does not cover each of codes 0..31 once")
+    return np.real(plot[name])[np.argsort(codes)]
 
 
 def run_dac():
