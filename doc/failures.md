@@ -136,3 +136,11 @@ The first extraction also simulated slowly. One `dac` bench run at tt took 161 s
 - Every rppd body is a floating node of its own in the extraction, tied to ground through 1e15 ohm and coupled to its neighbours. Removing those nodes cut the DC run from 45 s to 15 s. They belong to real resistors, so they stay, and the first cut's 49 dummy resistors were removed instead.
 - Each DAC switch slice was extracted as two fingers, 298 MOS devices in all. The slices are now single 16 um fingers, 98 devices.
 - The dummy units with every terminal on vss have self-heating at zero power, which slows convergence. With `selft=0` on them only, the DC run took 70 s instead of 161 s. The extracted netlist carries no such parameter, so the dummies stay as they are.
+
+## Singular DC sweeps on the extracted core
+
+On the extracted core a `dac` bench sample took about 40 s at tt but 200-700 s at slow_cold, with eleven rounds of gmin stepping and "singular matrix" warnings on nodes such as xdut.xcore.net_145_106_27 (first whole run of signoff/aquel.toml on the extracted core, stopped before it finished). Those nodes are the rppd bodies, which the extraction gives a node of their own with only capacitance on it, so they float in DC. A 1 Tohm shunt from every node (`rshunt=1e12`, about 1 pA at these levels) and the KLU solver brought a copy of slow_cold sample 2 from 317 s to 28 s with the same figures to the last printed digit (`post.py dac` on both run folders). Both options are in the [spice] options of both configurations.
+
+## DAC sweep lost the operating point at a crossed corner
+
+At passives_fast_hot_low, sample 22, the `dac` bench stopped with "timestep too small" at the first point of the sweep at -300 mV, code 0, on the pre-amplifier device that is then off (dac_mismatch run of doc/corners.md, schematic). The same polarity swept from code 31 down converged at every code. That sweep now runs downward, and the post script orders any sweep by its code node. The crossing itself was not rerun.
