@@ -10,8 +10,8 @@ dib ibias vcc dcompliance
 * PREAMPLIFIER OUTPUT
 * The pre-amplifier is replaced by its loads and its collector currents, 3 mA a side
 * at balance, which carry the ac drive in antiphase.
-xrlp vcc pp 0 rppd w=9e-6 l=1.875e-6
-xrln vcc pn 0 rppd w=9e-6 l=1.875e-6
+xrlp vcc pp 0 rppd w=9e-6 l=2.1e-6
+xrln vcc pn 0 rppd w=9e-6 l=2.1e-6
 ipp pp 0 dc 3m ac 1
 ipn pn 0 dc 3m ac 1 180
 cwpp pp 0 8f

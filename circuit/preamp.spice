@@ -2,8 +2,8 @@
 
 * LOADS
 * 9 um wide for up to 7.3 mA at the fast corners, under the cell's 1.2 mA/um.
-xrlp vcc pp vss rppd w=9e-6 l=1.875e-6    ; 62 ohm
-xrln vcc pn vss rppd w=9e-6 l=1.875e-6    ; 62 ohm
+xrlp vcc pp vss rppd w=9e-6 l=2.1e-6    ; 68 ohm, keeps the output pair steered with follower mismatch
+xrln vcc pn vss rppd w=9e-6 l=2.1e-6    ; 68 ohm
 
 * PAIR
 xqp pn inp ep vss npn13G2 Nx=5    ; 0.6-1.2 mA per emitter
