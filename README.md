@@ -17,28 +17,36 @@ The analog path runs from vcc = 2.5 V and the comparator, DAC switches and logic
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aquel.toml`, as run by `make check`, on the schematic (no layout is extracted yet) with estimated wire loads. "Worst" is the worst over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over 30 fixed-seed mismatch samples where the row has them.
+The extracted figures come from `.ci/run` on a clean clone (`make check`, so `signoff run` on each configuration in signoff/), with driver_core simulated as extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. The schematic figures come from `signoff sim signoff/aquel.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --schematic --samples 0` on the same tree, so they carry no mismatch. "Worst" is the worst over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over 30 fixed-seed mismatch samples where the row has them. The margin is that of the extracted figure.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| differential -3 dB bandwidth | >= 15 GHz | 35.9 GHz | slow_hot |
-| swing after trim, comparator offset 0 and +-3 sigma | 1.425-1.575 Vpp,d | 1.463 / 1.550 Vpp,d | slow_cold / fast_cold |
-| the same with DAC, divider and termination mismatch | 1.425-1.575 Vpp,d | 1.454 / 1.561 Vpp,d | slow_hot |
-| swing before trim, code 16 (reported) | 1.25-1.875 Vpp,d | 1.372-1.626 Vpp,d | fast_cold, slow_cold |
-| whole driver trims itself, tt (function_typical) | 1.425-1.575 Vpp,d | 1.509 Vpp,d (code 16) | tt |
-| whole driver trims itself, every corner (function) | 1.425-1.575 Vpp,d | 1.503-1.514 Vpp,d | slow_hot, fast_cold |
-| THD at 1 GHz, 1.0 Vpp,d | <= 3% | 1.85% | slow_hot |
-| THD stretch goal | <= 2% at tt | 1.46% | tt |
-| vertical eye opening, 25 Gb/s PRBS7 | >= 70% of swing | 89.3% | fast_cold |
-| peak npn13G2 V_CE in the eye, THD, trim and power-up transients | <= 1.5 V | 1.28 V | fast_cold (trim, eye) |
-| total power at code 16 | <= 190 mW | 94.3 mW | tt |
-| comparator offset sigma, 30 samples | <= 3 mV | 2.48 mV | fast_hot |
-| DAC base-current helper, overshoot on a 5% ibias step | <= 20% (project row) | 5.5% | fast_hot |
-| follower ringing, overshoot at the output pair's bases | <= 10% (project row) | 3.0% | slow_cold |
-| model against transistors, swing per code | <= 3% | not built | |
-| SAR testbench, reset test and OpenROAD flow rows | | not built | |
+| row | limit | schematic, worst | extracted core, worst | margin |
+|---|---|---|---|---|
+| differential -3 dB bandwidth | >= 15 GHz | 26.8 GHz, slow_hot | 24.2 GHz, slow_hot | 9.2 GHz |
+| core alone, -3 dB bandwidth (core_bandwidth) | >= 15 GHz | not run | 31.3 GHz, slow_hot | 16.3 GHz |
+| swing after trim, comparator offset 0 and +-3 sigma, lowest | >= 1.425 Vpp,d | 1.459, slow_hot | 1.446, slow_cold | 21 mV |
+| the same, highest | <= 1.575 Vpp,d | 1.553, slow_cold | 1.552, slow_cold | 23 mV |
+| the same with DAC, divider and termination mismatch, lowest | >= 1.425 Vpp,d | not run | 1.451, slow_hot | 26 mV |
+| the same with mismatch, highest | <= 1.575 Vpp,d | not run | 1.561, tt | 14 mV |
+| the same at the crossed corner passives_fast_hot_low (project rows) | 1.425-1.575 Vpp,d | not run | 1.456 / 1.575 | 31 / 0.2 mV |
+| swing before trim, code 16 (reported) | 1.25-1.875 Vpp,d | 1.372, fast_cold | 1.371-1.645 | 121 mV |
+| whole driver trims itself, tt (function_typical) | 1.425-1.575 Vpp,d | 1.512 (code 16) | 1.511 (code 16) | 64 mV |
+| whole driver trims itself, every corner (function) | 1.425-1.575 Vpp,d | 1.516, fast_hot | 1.500-1.515 | 60 mV |
+| THD at 1 GHz, 1.0 Vpp,d | <= 3% | 1.71%, slow_hot | 1.75%, slow_hot | 1.25 points |
+| THD stretch goal, tt | <= 2% | 1.35% | 1.38% | 0.62 points |
+| vertical eye opening, 25 Gb/s PRBS7 | >= 70% of swing | 88.4%, slow_hot | 86.9%, slow_hot | 16.9 points |
+| peak npn13G2 V_CE, eye, THD, trim and power-up transients | <= 1.5 V | 1.319 V, fast_cold | 1.318 V, fast_cold (eye) | 0.18 V |
+| total power at code 16, tt | <= 190 mW | 93.8 mW | 93.8 mW | 96 mW |
+| comparator offset sigma, 30 samples (comparator schematic in both) | <= 3 mV | | 2.48 mV, fast_hot | 0.52 mV |
+| DAC base-current helper, overshoot on a 5% ibias step | <= 10% | 1.9%, fast_hot | 3.8%, fast_hot | 6.2 points |
+| start-up, settled vcc current against the DC operating point | <= 1% | 0.012%, slow_cold | 0.011%, slow_cold | 0.99 points |
+| follower ringing at the output pair's bases (project row) | <= 10% | 2.9%, slow_cold | 3.5%, slow_cold | 6.5 points |
+| collector current per emitter against the kit cell's rating (project rows) | <= 100% | 95.6%, fast_hot | 95.5%, fast_hot (trim) | 4.5 points |
+| DAC unit current, V_CE 0.3 V against 0.6 V (project row) | <= 0.5% | 0.22%, fast_hot | 0.23%, fast_hot | 0.27 points |
+| resistor current against the kit cell's rating (project row) | <= 100% | 80.2%, fast_hot | 80.2%, fast_hot | 19.8 points |
+| model against transistors, swing per code | <= 3% | not built | not built | |
+| SAR testbench, reset test and OpenROAD flow rows | | not built | not built | |
 
-The trim codes found by the SAR in the trim bench are 16 at tt, 10 at the slow corners and 23-24 at the fast corners. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 23 minutes of wall time and 150 CPU-minutes.
+The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS, and the planted layout fault is caught by LVS. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 31.5 minutes of wall time and 190 CPU-minutes, with another two-thread simulation job running beside it.
 
 ## Running
 
