@@ -4,6 +4,16 @@ import numpy as np
 PHASES = 64
 
 
+def _record(time, signal, bits):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("time and signal must be equal 1-D arrays")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+    return time, signal, np.asarray(bits, dtype=int)
+
+
 def opening(time, signal, bits, unit_s, start_s, skip_bits=8, max_delay_bits=4):
     """Best vertical opening over sampling delay, in volts, and that delay in seconds.
 
@@ -11,13 +21,7 @@ def opening(time, signal, bits, unit_s, start_s, skip_bits=8, max_delay_bits=4):
     is taken at start + k*unit + delay, with delay searched over max_delay_bits unit
     intervals. The opening at a delay is the lowest 'one' less the highest 'zero'.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be equal 1-D arrays")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time is not monotonic")
-    bits = np.asarray(bits, dtype=int)
+    time, signal, bits = _record(time, signal, bits)
     last_bit = min(int(np.floor((time[-1] - start_s) / unit_s)) - max_delay_bits, bits.size)
     if last_bit - skip_bits < 16:
         raise ValueError("the transient does not cover enough bits")
@@ -42,13 +46,7 @@ def settling(time, signal, bits, unit_s, start_s, delay_s, skip_bits=8, settled_
     Levels are measured from the middle of the two settled levels, at the given sampling delay.
     A positive figure is a bit that falls short, a negative one a bit that overshoots.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be equal 1-D arrays")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time is not monotonic")
-    bits = np.asarray(bits, dtype=int)
+    time, signal, bits = _record(time, signal, bits)
     last_bit = min(int(np.floor((time[-1] - start_s - delay_s) / unit_s)), bits.size)
     run = np.ones(bits.size, dtype=int)
     for k in range(1, bits.size):
