@@ -49,7 +49,7 @@ signoff: all layout
 check: test signoff
 
 # Main job: the whole driver trims itself at the typical corner.
-trim: all
+trim: all layout
 	signoff sim $(CONFIG) trim --corner tt
 
 # Short benches at the crossed corners, kept as a record beside CI and not part of check.
@@ -63,7 +63,7 @@ CROSSED_BENCHES := ac level_shift_step dac dac_helper_loop offset power trim
 CROSSED_LOW := passives_slow_cold_low,passives_slow_hot_low,passives_fast_cold_low,passives_fast_hot_low
 CROSSED_HIGH := passives_slow_cold_high,passives_slow_hot_high,passives_fast_cold_high,passives_fast_hot_high
 
-crossed: all
+crossed: all layout
 	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2 --out build/crossed/nominal
 	signoff sim $(CROSSED) offset --corner $(CROSSED_CORNERS) --samples 5 -j 2 --out build/crossed/offset
 	signoff sim $(CROSSED) ac dac trim --corner $(CROSSED_LOW),$(CROSSED_HIGH) --samples 0 -j 2 --out build/crossed/supply
