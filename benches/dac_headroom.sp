@@ -12,8 +12,8 @@ dib ibias vcc dcompliance
 * Sweeping the high level moves the tail, and with it every DAC unit's V_CE.
 vpp pp_src 0 dc 2.4
 bpn pn_src 0 v = v(pp_src) - 0.4
-rpp pp_src pp 62
-rpn pn_src pn 62
+rpp pp_src pp 68
+rpn pn_src pn 68
 
 * CODE 16
 vc4 code4 0 dc {vdd_logic}
