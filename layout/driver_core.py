@@ -112,6 +112,18 @@ def label(layer, text, x, y):
     top.shapes(layout.layer(LAYER[layer], 25)).insert(db.DText(text, x, y))
 
 
+def gate_strap(x, top, fingers, length, left):
+    # The MOS PCells draw no gate contact, so a poly bar above the fingers joins the gates
+    # and carries one contact a finger up to a Metal1 strap that starts at left.
+    pitch = length + 0.38
+    for i in range(fingers):
+        centre = x + 0.34 + pitch * i + length / 2
+        rect("CONT", centre - 0.08, top + 0.26, centre + 0.08, top + 0.42)
+    right = x + 0.34 + pitch * (fingers - 1) + length
+    rect("POLY", x + 0.34, top + 0.18, right, top + 0.5)
+    rect("M1", left, top + 0.22, right + 0.05, top + 0.52)
+
+
 def mirrored(side):
     # The left half of the output column is drawn as the mirror image of the right half.
     def draw(layer, x1, y1, x2, y2):
@@ -458,11 +470,7 @@ for i in range(st["ng"] + 1):
         rect("M1", strip, sy + finger - 0.1, strip + 0.16, sy + finger + 0.52)
     else:
         rect("M1", strip, sy - 0.6, strip + 0.16, sy + 0.1)
-for i in range(st["ng"]):
-    gate = sx + 0.34 + pitch * i
-    rect("CONT", gate + st["l"] / 2 - 0.08, sy + finger + 0.26, gate + st["l"] / 2 + 0.08, sy + finger + 0.42)
-rect("POLY", sx + 0.34, sy + finger + 0.18, sx + 0.34 + pitch * (st["ng"] - 1) + st["l"], sy + finger + 0.5)
-rect("M1", sx + 0.3, sy + finger + 0.22, sx + 0.34 + pitch * (st["ng"] - 1) + st["l"] + 0.05, sy + finger + 0.52)
+gate_strap(sx, sy + finger, st["ng"], st["l"], sx + 0.3)
 rect("M1", minus_x, sy + finger + 0.22, sx + 0.3, sy + finger + 0.52)
 rect("M1", minus_x, ry5 + 2.52, minus_x + 0.3, sy + finger + 0.52)
 rect("M1", sx + 0.07, sy - 0.6, sx + 0.07 + pitch * st["ng"] + 0.16, sy - 0.35)
@@ -490,11 +498,7 @@ for i in range(hp["ng"] + 1):
         rect("M2", strip - 0.05, hy + 1.0, strip + 0.21, hy + hfinger + 1.2)
     else:
         rect("M1", strip, hy - 0.6, strip + 0.16, hy + 0.1)
-for i in range(hp["ng"]):
-    gate = hx + 0.34 + hpitch * i
-    rect("CONT", gate + hp["l"] / 2 - 0.08, hy + hfinger + 0.26, gate + hp["l"] / 2 + 0.08, hy + hfinger + 0.42)
-rect("POLY", hx + 0.34, hy + hfinger + 0.18, hx + 0.34 + hpitch * (hp["ng"] - 1) + hp["l"], hy + hfinger + 0.5)
-rect("M1", hx - 2.0, hy + hfinger + 0.22, hx + 0.34 + hpitch * (hp["ng"] - 1) + hp["l"] + 0.05, hy + hfinger + 0.52)
+gate_strap(hx, hy + hfinger, hp["ng"], hp["l"], hx - 2.0)
 # vdd joins the drains where the row has no Metal3 track
 rect("M2", hx, hy + 5.7, bus_x["vdd"] + 0.3, hy + 6.2)
 stack(bus_x["vdd"] - 0.3, hy + 5.7, bus_x["vdd"] + 0.3, hy + 6.2, "M2", "M4")
