@@ -46,7 +46,7 @@ The extracted figures come from `.ci/run` on a clean clone (`make check`, so `si
 | model against transistors, swing per code | <= 3% | not built | not built | |
 | SAR testbench, reset test and OpenROAD flow rows | | not built | not built | |
 
-The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS, and the planted layout fault is caught by LVS. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 31.5 minutes of wall time and 190 CPU-minutes, with another two-thread simulation job running beside it.
+The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS, and the planted layout fault is caught by LVS. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 24.5 minutes of wall time and 181 CPU-minutes.
 
 ## Running
 
