@@ -33,8 +33,22 @@ layout-png: build/gds/driver_core.gds
 layout-estimates: build/gds/driver_core.gds
 	$(PYTHON) layout/estimates.py
 
+# Datasheet plots and rows table from the run folders of the whole sign-off (make plots OUT=...).
+OUT ?= build/signoff
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py --out $(OUT)
+
 test:
 	$(PYTHON) -m pytest -q tests
+
+# PRBS15 eyes on the model at 25 Gb/s, with parameters from model bench runs at the same corners.
+# Results go to build/eye-long/summary.txt and the pictures to doc/.
+.PHONY: eye-long
+eye-long: layout
+	signoff sim $(CONFIG) model --corner tt,slow_hot --out build/eye-long/params
+	$(PYTHON) benches/model/eye_long.py --params build/eye-long/params/spec/model --corners tt slow_hot --out build/eye-long --doc doc
 
 # Whole sign-off of every configuration, then the open items, printed even after a failure.
 signoff: all layout
@@ -51,6 +65,16 @@ check: test signoff
 # Main job: the whole driver trims itself at the typical corner.
 trim: all layout
 	signoff sim $(CONFIG) trim --corner tt
+
+# SAR testbench and reset test in Icarus, around the model
+.PHONY: logic
+logic:
+	bash benches/logic/run.sh
+
+# SAR through the PDK's stock OpenROAD flow, then its slack at the slow and fast corners
+.PHONY: flow
+flow:
+	bash flow/run.sh
 
 # Short benches at the crossed corners, kept as a record beside CI and not part of check.
 # Mismatch is left out except for a few comparator samples, and two simulations run at once.

@@ -23,6 +23,7 @@ let pin_cm = ({$run}.v(inp) + {$run}.v(inn)) / 2
 echo "pin_cm_v = $&pin_cm"
 
 ac dec 50 100meg 100g
+write ac_response.raw v(outp) v(outn) v(inp) v(inn)
 let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let low_db = gain_db[0]
 let edge_db = low_db - 3

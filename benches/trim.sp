@@ -46,7 +46,7 @@ cdone done 0 5f
 .control
 * SAVED VECTORS
 * Only what the post script and the measures read, found from the netlist as simulated.
-shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn code0 code1 code2 code3 code4
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn code0 code1 code2 code3 code4 done start_src
 source saves.cir
 remcirc
 save $bench_saves

@@ -84,7 +84,8 @@ in ``signoff/pending``.
        construction, and would pass a DAC bit of 7 units instead of 8.
      - serious
      - Model parameters from block benches, compared with a separate whole-path run.
-     - Row ``model_swing``; not built yet (listed pending with the model).
+     - Rows ``model_swing`` and ``model_step`` (the model carries the designed bit
+       weights); planted fault ``dac_bit4_unit``, one bit-4 unit drawn off its switch.
    * - The kit's rppd model lumps half of a body's capacitance at each end, so a
        1600 um^2 divider leg puts 60-75 fF on outp or outn.
      - serious

@@ -1,0 +1,76 @@
+`timescale 1ns / 1ps
+
+module trim_sar_reset_tb;
+
+  localparam real PERIOD = 10.0;
+  localparam int  RELEASED_CYCLES = 8;
+
+  logic       clk = 1'bx;
+  logic       rst_n = 1'bx;
+  logic       start = 1'bx;
+  logic       comp = 1'bx;
+  logic [4:0] code;
+  logic       done;
+  logic       busy;
+
+  int unknown = 0;
+
+  trim_sar dut (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .start (start),
+    .comp  (comp),
+    .code  (code),
+    .done  (done),
+    .busy  (busy)
+  );
+
+  // Every output bit that is X or Z counts once at each check.
+  task automatic count_unknown(input string when);
+    logic [6:0] outputs;
+    outputs = {code, done, busy};
+    foreach (outputs[i])
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+    if ($isunknown(outputs))
+      $display("unknown output %s: code %b, done %b, busy %b", when, code, done, busy);
+  endtask
+
+  // CLOCK
+  // It leaves X after a quarter period and runs from then on.
+  initial begin
+    #(0.25 * PERIOD);
+    clk = 1'b0;
+    forever #(PERIOD / 2.0) clk = ~clk;
+  end
+
+  initial begin
+    // RESET WITH START AND COMP UNKNOWN
+    @(posedge clk);
+    #1.0;
+    rst_n = 1'b0;
+    #0.1;
+    count_unknown("right after rst_n falls");
+    repeat (2) @(posedge clk);
+    #1.0;
+    count_unknown("during reset, clock running");
+
+    // RELEASE WITH START LOW AND COMP UNKNOWN
+    start = 1'b0;
+    #1.0;
+    rst_n = 1'b1;
+    #0.1;
+    count_unknown("right after release");
+    for (int cycle = 1; cycle <= RELEASED_CYCLES; cycle++) begin
+      @(posedge clk);
+      #1.0;
+      count_unknown($sformatf("on edge %0d after release", cycle));
+      @(negedge clk);
+      #1.0;
+      count_unknown($sformatf("after falling edge %0d", cycle));
+    end
+
+    $display("reset_unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule
