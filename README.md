@@ -43,10 +43,14 @@ The extracted figures come from `.ci/run` on a clean clone (`make check`, so `si
 | collector current per emitter against the kit cell's rating (project rows) | <= 100% | 95.6%, fast_hot | 95.5%, fast_hot (trim) | 4.5 points |
 | DAC unit current, V_CE 0.3 V against 0.6 V (project row) | <= 0.5% | 0.22%, fast_hot | 0.23%, fast_hot | 0.27 points |
 | resistor current against the kit cell's rating (project row) | <= 100% | 80.2%, fast_hot | 80.2%, fast_hot | 19.8 points |
-| model against transistors, swing per code | <= 3% | not built | not built | |
-| SAR testbench, reset test and OpenROAD flow rows | | not built | not built | |
+| model against transistors, swing per code (model) | <= 3% | not run | 0.21%, slow_hot | 2.79 points |
+| model against transistors, code-to-code step (model, project row) | <= 0.5 LSB | not run | 0.0076 LSB, slow_hot | 0.49 LSB |
+| SAR testbench around the model, failed checks (RTL) | 0 | | 0 of 1157 | |
+| outputs unknown after reset in Icarus (RTL) | 0 | | 0 | |
+| setup and hold slack, kit slow and fast corners, 5% derate (gate-level) | >= 0 ns | | 0.090 ns, hold at fast | 0.090 ns |
+| detailed-route violations of the trim logic (gate-level) | 0 | | 0 | |
 
-The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS, and the planted layout fault is caught by LVS. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 24.5 minutes of wall time and 181 CPU-minutes.
+Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS. All four planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, and the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 23.2 minutes of wall time and 162 CPU-minutes. The datasheet, doc/datasheet.md, gives the pins, the conditions and every row with its source.
 
 ## Running
 
@@ -64,6 +68,16 @@ The tests, which are also what CI runs: the unit tests of the measurement code, 
 
     make check
 
+The trim logic alone: its self-checking testbench and reset test in Icarus around the model, and its run through the kit's stock OpenROAD flow with slack at the slow and fast corners:
+
+    make logic
+    make flow
+
+PRBS15 eyes on the model at tt and slow_hot (doc/model.md), and the datasheet's plots and rows table from the run folders of a whole sign-off (`make plots OUT=path/to/build/signoff`, default build/signoff):
+
+    make eye-long
+    make plots
+
 The crossed-corner record, outside CI (doc/corners.md):
 
     make crossed
@@ -76,22 +90,26 @@ The project needs these tools, found on PATH or under PDK_ROOT:
 |---|---|
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog 13 | the trim logic, compiled by `make cosim` and run inside ngspice |
+| Icarus Verilog 13 | the trim logic, compiled by `make cosim` and run inside ngspice, its testbenches and the model |
+| OpenROAD and its flow scripts (ORFS), Yosys | the trim logic through the kit's stock flow, from `$FLOW_HOME` |
 | KLayout 0.30 | the drawn core, from the kit's PCells (`make layout`) |
 | Magic 8.3 and netgen 1.5 | extraction and LVS, run by `signoff` |
 | IHP SG13G2 PDK 0.3.0 | devices and models, under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
+| matplotlib | `make plots` and `make eye-long` only, not CI |
 
-`.ci/run` installs the Python packages and make, checks that the rest is present, and calls `make check`.
+`.ci/run` installs the Python packages and make, checks that the rest is present, and calls `make check`. Where the flow is not at /opt/orfs/flow, set FLOW_HOME.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuit/ | one SPICE subcircuit per block, aquel.spice on top |
-| benches/ | ngspice decks, shared deck fragments in lib/, measurement scripts in post/ |
+| benches/ | ngspice decks, shared deck fragments in lib/, measurement scripts in post/, the model bench in model/, the logic testbenches in logic/ |
 | layout/ | driver_core.py (the drawn core), its picture and its estimates |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
-| signoff/ | aquel.toml and driver_core.toml, the specification's limits (the locked .limits.toml files), and pending |
+| model/ | aquel_model.sv, the real-number model |
+| flow/ | the trim logic's configuration, constraints and script for the OpenROAD flow |
+| signoff/ | aquel.toml, driver_core.toml and crossing.toml, the specification's limits (the locked .limits.toml files), and pending |
 | tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
-| doc/ | design notes, the layout note, the crossed-corner record, the design review table and the failure log |
+| doc/ | the datasheet and its plots (doc/plots.py), design notes, the model note, the layout note, the crossed-corner record, the design review table and the failure log |

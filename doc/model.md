@@ -71,13 +71,17 @@ benches/model/path.sp is the whole-path run. It drives the whole aquel subcircui
 
 The bench prints `swing_error_pct`, the largest |model − transistor|/transistor over the 32 codes (row model_swing, at most the specification's 3%), and `step_error_lsb`, the largest difference between the model's and the transistors' step from one code to the next in units of the model's mean step (row model_step, at most 0.5 LSB).
 
-| corner | swing_error_pct | at code | step_error_lsb | transistor swing, code 16 | model swing, code 16 | run |
-|---|---|---|---|---|---|---|
-| tt | 0.062 | 0 | 0.0007 | 1.5110 | 1.5102 | `signoff sim signoff/aquel.toml model --corner tt,slow_hot --out build/eye-long/params` |
-| slow_hot | 0.210 | 30 | 0.0076 | 1.6452 | 1.6431 | the same run |
-| fast_cold | 0.110 | 0 | 0.0007 | 1.3711 | 1.3699 | `signoff sim signoff/aquel.toml model --corner fast_cold` |
+All five corners come from the CI run on a clean clone of the tree (`make check`, so `signoff run signoff/aquel.toml`), with the model bench's own parameters at each corner.
 
-slow_cold and fast_hot were not run yet. At tt the model sits 0.04 to 0.06% below the transistors at every code. The bench takes 21 to 27 CPU-seconds a corner on one thread (the command alone, timed on the tt, slow_hot and fast_cold run folders), well inside its 3 CPU-minute budget.
+| corner | swing_error_pct | at code | step_error_lsb | transistor swing, code 16 | model swing, code 16 |
+|---|---|---|---|---|---|
+| tt | 0.062 | 0 | 0.0007 | 1.5110 | 1.5102 |
+| slow_cold | 0.119 | 31 | 0.0065 | 1.6367 | 1.6357 |
+| slow_hot | 0.210 | 30 | 0.0076 | 1.6452 | 1.6431 |
+| fast_cold | 0.110 | 0 | 0.0007 | 1.3711 | 1.3699 |
+| fast_hot | 0.073 | 12 | 0.0013 | 1.3896 | 1.3886 |
+
+The model sits below the transistors at every code and corner, by 0.017 to 0.21%. The bench takes 21 to 27 CPU-seconds a corner on one thread (the command alone, timed on tt, slow_hot and fast_cold run folders during design), well inside its 3 CPU-minute budget.
 
 The model carries the designed weights, so a DAC bit built with the wrong number of units shows as a step error. In a scratch copy of the tree with one bit-4 unit's emitter resistor left off its switch in the schematic, the bench gave step_error_lsb = 0.90 at the step from code 15 to 16 and swing_error_pct = 0.65 (`signoff sim signoff/aquel.toml model --corner tt --schematic` on that copy). The swing row still passes there, and the step row catches it. The planted fault dac_bit4_unit draws the same slip in the layout (one bit-4 unit drawn as a dummy), and on a copy with its patch applied and the layout drawn again the bench gave step_error_lsb = 1.0014 at tt (`signoff sim signoff/aquel.toml model --corner tt`).
 
