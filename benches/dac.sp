@@ -16,17 +16,6 @@ alter vinn dc = -0.3
 alter vbusy dc = vlogic
 dc vcode 0 31 1 vref 0.737 0.774 0.018
 write dac_sense.raw
-
-* SWING PER CODE
-alter vbusy dc = 0
-dc vcode 0 31 1
-write dac_plus.raw
-* This sweep runs from code 31 down. Starting at code 0 with the input flipped, one
-* mismatch sample at a crossed corner lost the operating point of the pre-amplifier's
-* off device.
-alter vinp dc = -0.3
-alter vinn dc = 0.3
-dc vcode 31 0 -1
-write dac_minus.raw
 .endc
+.include benches/lib/swing_codes.ctl
 .end

@@ -1,3 +1,4 @@
+import functools
 import math
 import re
 import sys
@@ -93,20 +94,16 @@ def main(argv):
         return 2
     timing, reports, logs = (Path(arg) for arg in argv[1:])
 
+    def corner_slack(corner, kind):
+        check_constraints(read(timing / f"{corner}.check_setup.txt"))
+        return worst_slack(read(timing / f"{corner}.log"), kind)
+
     steps = []
-    derates = []
     for corner in ("slow", "fast"):
-        log = timing / f"{corner}.log"
-        checks = timing / f"{corner}.check_setup.txt"
-
-        def slack(kind, log=log, checks=checks):
-            check_constraints(read(checks))
-            return worst_slack(read(log), kind)
-
-        steps.append((f"setup_slack_{corner}_ns", lambda slack=slack: slack("max")))
-        steps.append((f"hold_slack_{corner}_ns", lambda slack=slack: slack("min")))
-        derates.append(timing / f"{corner}.sdc")
-    steps.append(("derate_pct", lambda: min(derate_pct(read(sdc)) for sdc in derates)))
+        steps.append((f"setup_slack_{corner}_ns", functools.partial(corner_slack, corner, "max")))
+        steps.append((f"hold_slack_{corner}_ns", functools.partial(corner_slack, corner, "min")))
+    steps.append(("derate_pct", lambda: min(derate_pct(read(timing / f"{corner}.sdc"))
+                                            for corner in ("slow", "fast"))))
     steps.append(("route_violations", lambda: route_violations(
         read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))))
 

@@ -304,15 +304,6 @@ def test_ngspice_failures_are_recognised(line, failed):
 
 
 # LONG EYE
-def test_prbs15_period_and_balance():
-    bits = eye_long.prbs15(2 * 32767)
-    assert bits[:32767] == bits[32767:]
-    assert sum(bits[:32767]) == 16384
-    assert bits[:15] == [0] * 14 + [1]
-    with pytest.raises(ValueError):
-        eye_long.prbs15(10, seed=0)
-
-
 def test_trim_code_of_the_model_swing():
     swing = 1.2 + 0.02 * np.arange(32)
     # V_od(+) is below 0.755 V up to a swing of 1.51 V, so code 15 (1.50 V) is the last kept.

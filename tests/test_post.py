@@ -38,6 +38,15 @@ def test_prbs7_rejects_zero_seed():
         prbs.prbs7(10, seed=0)
 
 
+def test_prbs15_period_and_balance():
+    bits = prbs.prbs15(2 * 32767)
+    assert bits[:32767] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+    assert bits[:15] == [0] * 14 + [1]
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, seed=0)
+
+
 def test_pwl_rests_then_follows_bits():
     points = prbs.pwl([1, 0, 0, 1], 10.0, 1.0, -1.0, 1.0, start_s=5.0)
     assert points == [(0.0, 0.0), (5.0, 0.0), (6.0, 1.0), (15.0, 1.0), (16.0, -1.0),

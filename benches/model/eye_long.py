@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import eye  # noqa: E402
+import prbs  # noqa: E402
 import search  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model", "aquel_model.sv")
@@ -27,19 +28,6 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 class EyeError(RuntimeError):
     pass
-
-
-def prbs15(count, seed=0x7FFF):
-    """count bits of PRBS15 (x^15 + x^14 + 1) from a non-zero 15-bit seed."""
-    if not 0 < seed < 2 ** 15:
-        raise ValueError("PRBS15 seed must be 1..32767")
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        bits.append(new)
-        state = ((state << 1) | new) & 0x7FFF
-    return bits
 
 
 def trim_code(model_swings):
@@ -127,7 +115,7 @@ def run_corner(corner, params_folder, out, doc):
         if not os.path.isfile(path):
             raise EyeError(f"no {path}: run the model bench at {corner} first")
     code = trim_code(read_swings(swings_csv))
-    bits = prbs15(PERIOD + EXTRA_BITS)
+    bits = prbs.prbs15(PERIOD + EXTRA_BITS)
     printed, time, signal, power = simulate(params, code, bits, os.path.join(out, corner))
     opening, delay = eye.opening(time, signal, bits, UNIT_S, START_S)
     swing = printed["swing_vppd"]

@@ -183,8 +183,8 @@ def model_bench(env):
 
 def path_bench(env):
     ngspice(env, "path")
-    plus = plot(env, "path_plus.raw", "dc", 32)
-    minus = plot(env, "path_minus.raw", "dc", 32)
+    plus = plot(env, "swing_plus.raw", "dc", 32)
+    minus = plot(env, "swing_minus.raw", "dc", 32)
     return (post.sweep(plus, "v(outp)") - post.sweep(plus, "v(outn)")
             - post.sweep(minus, "v(outp)") + post.sweep(minus, "v(outn)"))
 

@@ -109,8 +109,8 @@ def sweep(plot, name):
 def run_dac():
     run = folder()
     sense = rawfile.last(os.path.join(run, "dac_sense.raw"), "dc")
-    plus = rawfile.last(os.path.join(run, "dac_plus.raw"), "dc")
-    minus = rawfile.last(os.path.join(run, "dac_minus.raw"), "dc")
+    plus = rawfile.last(os.path.join(run, "swing_plus.raw"), "dc")
+    minus = rawfile.last(os.path.join(run, "swing_minus.raw"), "dc")
     swings = sweep(plus, "v(outp)") - sweep(plus, "v(outn)") - sweep(minus, "v(outp)") + sweep(minus, "v(outn)")
     mean_step, worst = search.steps(swings)
     print(f"lsb_mv = {1000 * mean_step:.3f}")

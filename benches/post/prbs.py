@@ -1,19 +1,28 @@
-"""PRBS7 (x^7 + x^6 + 1) sequences and the PWL stimulus of the eye bench."""
+"""PRBS7 (x^7 + x^6 + 1) and PRBS15 (x^15 + x^14 + 1) sequences, and the PWL stimulus of the eye bench."""
 import argparse
 import sys
 
 
-def prbs7(count, seed=0x7F):
-    """count bits of PRBS7 from a non-zero 7-bit seed."""
-    if not 0 < seed < 128:
-        raise ValueError("PRBS7 seed must be 1..127")
+def lfsr(order, tap, count, seed):
+    """count bits of the sequence x^order + x^tap + 1 from a non-zero seed of order bits."""
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"PRBS{order} seed must be 1..{mask}")
     state = seed
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
+        new = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
         bits.append(new)
-        state = ((state << 1) | new) & 0x7F
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    return lfsr(7, 6, count, seed)
+
+
+def prbs15(count, seed=0x7FFF):
+    return lfsr(15, 14, count, seed)
 
 
 def pwl(bits, unit_s, edge_s, low, high, start_s=0.0, rest=0.0):
