@@ -151,7 +151,7 @@ The first whole run on the extracted core gave 1.579 Vpp,d for swing_high_mismat
 
 ## Model parameters silently skipped in Icarus
 
-The model's first parameter reader picked each name with a `case` statement on strings. Icarus 13 compiled it, skipped the assignments with a "VVP ERROR" line and still exited with status 0, so the first tt comparison (0.080%, 0.0114 LSB) ran on the model's defaults and was void. The reader is now an if/else chain, and the model bench fails on any ERROR or FATAL line in the vvp output. A carriage return in a parameter file also read as the letter r and cut the names at slow_hot, which $fatal caught, and the reader now ends a line at 8'h0d too.
+The model's first parameter reader picked each name with a `case` statement on strings. Icarus 13 compiled it, skipped the assignments with a "VVP ERROR" line and still exited with status 0, so the first tt comparison (0.080%, 0.0114 LSB, `signoff sim signoff/aquel.toml model --corner tt`) ran on the model's defaults and was void. The reader is now an if/else chain, and the model bench fails on any ERROR or FATAL line in the vvp output. A carriage return in a parameter file also read as the letter r and cut the names at slow_hot, which $fatal caught, and the reader now ends a line at 8'h0d too.
 
 ## Model too slow for the SAR testbench
 
