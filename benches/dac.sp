@@ -7,6 +7,10 @@ vstimp stimp mid dc 0
 vstimn stimn mid dc 0
 
 .control
+* Only the nodes that the post script reads are kept: the whole extracted core is about
+* 2100 vectors, 3 MB a sample, and every fault run copies the build.
+save code vref_src xdut.sp xdut.sn outp outn vcc
+
 * SENSE DIFFERENCE FOR THE SEARCH
 * The search keeps a trial bit while V(sp) < V(sn) at +300 mV with the vref leg
 * connected; sweeping every code at each vref gives it every decision it can meet.
