@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIG := signoff/aquel.toml
@@ -51,13 +52,21 @@ eye-long: layout
 	$(PYTHON) benches/model/eye_long.py --params build/eye-long/params/spec/model --corners tt slow_hot --out build/eye-long --doc doc
 
 # Whole sign-off of every configuration, then the open items, printed even after a failure.
+# A configuration that does not pass has its output repeated last, less the lines of checks
+# that passed, so that the end of a CI log names what failed.
 signoff: all layout
-	@status=0; \
+	@status=0; failed=""; mkdir -p build; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config || status=1; \
+		out=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config 2>&1 | tee $$out; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || { status=1; failed="$$failed $$out"; }; \
 	done; \
 	echo "OPEN ITEMS (signoff/pending)"; \
 	cat signoff/pending; \
+	for out in $$failed; do \
+		echo "NOT PASSED ($$out, less what passed)"; \
+		grep -v -E '^(PASS|N/A) |^ +note:' $$out | tail -n 60; \
+	done; \
 	exit $$status
 
 check: test signoff

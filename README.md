@@ -64,7 +64,7 @@ The drawn core, its picture and the hand estimates of what extraction leaves out
     make layout-png
     make layout-estimates
 
-The tests, which are also what CI runs: the unit tests of the measurement code, then the core's layout, then `signoff run` on every configuration in signoff/ (signoff/aquel.toml for every bench on the extracted core, signoff/driver_core.toml for the core's DRC, LVS, extraction and its own bandwidth row, signoff/crossing.toml for the DAC bench at the tightest crossed corner), then the open items in signoff/pending:
+The tests, which are also what CI runs: the unit tests of the measurement code, then the core's layout, then `signoff run` on every configuration in signoff/ (signoff/aquel.toml for every bench on the extracted core, signoff/driver_core.toml for the core's DRC, LVS, extraction and its own bandwidth row, signoff/crossing.toml for the DAC bench at the tightest crossed corner), then the open items in signoff/pending, and last the output of any configuration that did not pass, less the lines of its checks that passed (each configuration's whole output is kept in build/NAME.signoff.log):
 
     make check
 
