@@ -160,3 +160,7 @@ The model stepped both poles every picosecond for the whole run, so one run of t
 ## Trim logic floorplan too small for the power grid
 
 With CORE_UTILIZATION = 30 the stock flow stopped with PDN-0185, because the kit's power straps need more than the 53.6 um core that this gave. The flow now has a fixed 75.6 um core with a 17.5 um ring margin, which the cells fill to 22% (`make flow`).
+
+## Sign-off did not pass on the CI host
+
+The tree of 0f2fe12 failed CI with exit 2 after 1454 s. The part of the log that CI keeps ends with crossing and driver_core passed and an empty open-items list, so signoff/aquel.toml did not pass there, but the lines that name the failing check were not in the kept part. Two clean clones of the same tree passed `.ci/run` here: one with an empty HOME and no shared folder beside it, one with the shared folder beside it and the environment cleared to PATH, PYENV_ROOT, HOME and CI. All 36 figures of signoff/aquel.toml in both equalled those of the earlier run. The flow gave the same figures on 2, 4 and 8 cores and in three repeats, and at placement densities of 0.55 to 0.65 it had no route violations and 0.0875-0.0952 ns of hold slack at the fast corner (scratch runs of flow/config.mk). In the dac run folders of the first clone, letting every search decision within 1 mV of its threshold go either way gives no swing outside the swing rows' extremes. The cause is not known. make check took 24.1 min there against 26.2-28.0 min here, which fits a check that ended early, such as the faults check: its three copies of the project each carry the whole build, 1.25 GB, of which 0.45 GB were the dac bench's sweeps of every node. The dac bench now keeps only the seven nodes that its post script reads, and the sign-off target repeats the output of any configuration that did not pass after the open items, so that the kept end of a CI log names the failing check.
