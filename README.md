@@ -50,7 +50,7 @@ The extracted figures come from `.ci/run` on a clean clone (`make check`, so `si
 | setup and hold slack, kit slow and fast corners, 5% derate (gate-level) | >= 0 ns | | 0.090 ns, hold at fast | 0.090 ns |
 | detailed-route violations of the trim logic (gate-level) | 0 | | 0 | |
 
-Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS. All four planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, and the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 26.3 minutes of wall time and 182 CPU-minutes. The datasheet, doc/datasheet.md, gives the pins, the conditions and every row with its source.
+Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS. All four planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, and the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 25.9 minutes of wall time and 185 CPU-minutes. The datasheet, doc/datasheet.md, gives the pins, the conditions and every row with its source.
 
 ## Running
 
