@@ -37,7 +37,15 @@ vstart start_src 0 pwl(0 0 52n 0 52.1n {vdd_logic} 62n {vdd_logic} 62.1n 0
 * 50 ps edges because their 1 ns defaults would eat into the half-period budget.
 aadc [start_src rst_src comp clk] [start_d rst_d comp_d clk_d] logic_in
 .model logic_in adc_bridge in_low = {vdd_logic / 2} in_high = {vdd_logic / 2} rise_delay = 10p fall_delay = 10p
-asar [start_d rst_d comp_d clk_d] [busy_d done_d code4_d code3_d code2_d code1_d code0_d] null sar
+aload0 load_d load_low
+aload1 code_in4_d load_low
+aload2 code_in3_d load_low
+aload3 code_in2_d load_low
+aload4 code_in1_d load_low
+aload5 code_in0_d load_low
+.model load_low d_pulldown
+asar [load_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d start_d rst_d comp_d clk_d]
++ [busy_d done_d code4_d code3_d code2_d code1_d code0_d] null sar
 .model sar d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/trim_sar.vvp"] delay = 10p
 adac [code0_d code1_d code2_d code3_d code4_d done_d busy_d] [code0 code1 code2 code3 code4 done busy] logic_out
 .model logic_out dac_bridge out_low = 0 out_high = {vdd_logic} out_undef = {vdd_logic / 2} input_load = 1e-15 t_rise = 50p t_fall = 50p

@@ -3,6 +3,8 @@ module trim_sar (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       load,     // copy code_in on this edge, outside a search
+  input  logic [4:0] code_in,  // stored code for power-up
   input  logic       comp,
   output logic [4:0] code,
   output logic       done,
@@ -41,6 +43,10 @@ module trim_sar (
         code  <= kept | (trial >> 1);
         trial <= trial >> 1;
       end
+    end else if (load) begin
+      // A search in progress ignores load, and start wins over load on the same edge.
+      code <= code_in;
+      done <= 1'b1;
     end
   end
 
