@@ -166,16 +166,22 @@ def test_search_rejects_wrong_table():
         search.successive_approximation([True] * 31)
 
 
-def test_steps_find_the_worst_step():
-    swings = [1.2 + 0.02 * code for code in range(32)]
-    swings[16] = swings[15] - 0.01
-    step, worst = search.steps(swings)
-    assert step == pytest.approx(0.02)
-    assert worst == pytest.approx(-0.5)
+def test_swing_at_takes_plus_less_minus_of_its_code():
+    codes = np.array([15, 16, 17] * 3)
+    vod = np.array([0.70, 0.75, 0.80, 0.0, 0.0, 0.0, -0.69, -0.74, -0.79])
+    assert search.swing_at(codes, vod, 16) == pytest.approx(1.49)
+    assert search.swing_at(codes, vod, 17) == pytest.approx(1.59)
+
+
+def test_swing_at_rejects_missing_code_or_garbled_sweep():
+    codes = np.array([15, 16] * 3)
+    vod = np.zeros(6)
     with pytest.raises(ValueError):
-        search.steps(swings[::-1])
+        search.swing_at(codes, vod, 17)
     with pytest.raises(ValueError):
-        search.steps([1.0])
+        search.swing_at(codes, vod[:-1], 15)
+    with pytest.raises(ValueError):
+        search.swing_at(np.array([15, 16, 16]), np.zeros(3), 16)
 
 
 # RAW FILES, NETLISTS AND DEVICE STRESS

@@ -109,27 +109,22 @@ def sweep(plot, name):
 def run_dac():
     run = folder()
     sense = rawfile.last(os.path.join(run, "dac_sense.raw"), "dc")
-    plus = rawfile.last(os.path.join(run, "swing_plus.raw"), "dc")
-    minus = rawfile.last(os.path.join(run, "swing_minus.raw"), "dc")
-    swings = sweep(plus, "v(outp)") - sweep(plus, "v(outn)") - sweep(minus, "v(outp)") + sweep(minus, "v(outn)")
-    mean_step, worst = search.steps(swings)
-    print(f"lsb_mv = {1000 * mean_step:.3f}")
-    print(f"worst_step_lsb = {worst:.3f}")
-    # The off side's drop holds its unsteered current and the sense divider's current.
-    off_drop = sweep(plus, "v(vcc)") - sweep(plus, "v(outp)")
-    print(f"off_side_drop_mv = {1000 * off_drop[16]:.2f}")
-
+    swing = rawfile.last(os.path.join(run, "dac_swing.raw"), "dc")
     refs = np.real(sense["v(vref_src)"])
+    codes = np.rint(np.real(sense["v(code)"])).astype(int)
     difference = np.real(sense["v(xdut.sp)"] - sense["v(xdut.sn)"])
+    swing_codes = np.rint(np.real(swing["v(code)"])).astype(int)
+    vod = np.real(swing["v(outp)"] - swing["v(outn)"])
     settled = {}
     for label, vref in (("low", 0.737), ("nominal", 0.755), ("high", 0.773)):
         rows = np.abs(refs - vref) < 1e-6
-        if rows.sum() != 32:
-            raise logfigures.FigureError(f"the sense sweep has {rows.sum()} codes at vref {vref} V")
-        code = search.successive_approximation(difference[rows] < 0)
-        settled[label] = swings[code]
+        if sorted(codes[rows]) != list(range(32)):
+            raise logfigures.FigureError(f"the sense sweep at vref {vref} V does not cover each of codes 0..31 once")
+        order = np.argsort(codes[rows])
+        code = search.successive_approximation(difference[rows][order] < 0)
+        settled[label] = search.swing_at(swing_codes, vod, code)
         print(f"code_{label} = {code}")
-        print(f"swing_{label}_vppd = {swings[code]:.4f}")
+        print(f"swing_{label}_vppd = {settled[label]:.4f}")
     print(f"swing_min_vppd = {min(settled.values()):.4f}")
     print(f"swing_max_vppd = {max(settled.values()):.4f}")
 
