@@ -20,6 +20,11 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports comp]
 set_input_delay -clock clk -max 3.0 [get_ports {start rst_n}]
 set_input_delay -clock clk -min 0.0 [get_ports {start rst_n}]
 
+# STORED CODE
+# load and code_in come from the register that drives start, with the same budget.
+set_input_delay -clock clk -max 3.0 [get_ports {load code_in[*]}]
+set_input_delay -clock clk -min 0.0 [get_ports {load code_in[*]}]
+
 # TRIM CODE
 # The code must settle within 1.5 ns of the rising edge, so that the DAC and the sense node
 # (time constant up to 1.2 ns) get 3.5 ns before the comparator decides on the falling edge.
