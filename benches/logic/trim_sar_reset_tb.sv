@@ -8,6 +8,8 @@ module trim_sar_reset_tb;
   logic       clk = 1'bx;
   logic       rst_n = 1'bx;
   logic       start = 1'bx;
+  logic       load = 1'bx;
+  logic [4:0] code_in = 5'bx;
   logic       comp = 1'bx;
   logic [4:0] code;
   logic       done;
@@ -16,13 +18,15 @@ module trim_sar_reset_tb;
   int unknown = 0;
 
   trim_sar dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .start (start),
-    .comp  (comp),
-    .code  (code),
-    .done  (done),
-    .busy  (busy)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .start   (start),
+    .load    (load),
+    .code_in (code_in),
+    .comp    (comp),
+    .code    (code),
+    .done    (done),
+    .busy    (busy)
   );
 
   // Every output bit that is X or Z counts once at each check.
@@ -44,7 +48,7 @@ module trim_sar_reset_tb;
   end
 
   initial begin
-    // RESET WITH START AND COMP UNKNOWN
+    // RESET WITH START, LOAD, CODE_IN AND COMP UNKNOWN
     @(posedge clk);
     #1.0;
     rst_n = 1'b0;
@@ -54,8 +58,9 @@ module trim_sar_reset_tb;
     #1.0;
     count_unknown("during reset, clock running");
 
-    // RELEASE WITH START LOW AND COMP UNKNOWN
+    // RELEASE WITH START AND LOAD LOW, CODE_IN AND COMP UNKNOWN
     start = 1'b0;
+    load = 1'b0;
     #1.0;
     rst_n = 1'b1;
     #0.1;
@@ -67,6 +72,35 @@ module trim_sar_reset_tb;
       @(negedge clk);
       #1.0;
       count_unknown($sformatf("after falling edge %0d", cycle));
+    end
+
+    // LOAD AFTER RELEASE
+    @(negedge clk);
+    code_in = 5'd21;
+    load = 1'b1;
+    @(posedge clk);
+    #1.0;
+    count_unknown("on the edge that loads");
+    load = 1'b0;
+    code_in = 5'bx;
+    repeat (2) @(posedge clk);
+    #1.0;
+    count_unknown("after load, code_in unknown");
+
+    // RESET WITH LOAD HIGH, RELEASED INTO A LOAD
+    rst_n = 1'b0;
+    code_in = 5'd10;
+    load = 1'b1;
+    #0.1;
+    count_unknown("right after rst_n falls, load high");
+    repeat (2) @(posedge clk);
+    #1.0;
+    count_unknown("during reset, load high");
+    rst_n = 1'b1;
+    for (int cycle = 1; cycle <= 2; cycle++) begin
+      @(posedge clk);
+      #1.0;
+      count_unknown($sformatf("on edge %0d after release into a load", cycle));
     end
 
     $display("reset_unknown_outputs = %0d", unknown);

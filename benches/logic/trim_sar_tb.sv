@@ -8,12 +8,14 @@ module trim_sar_tb;
   localparam real COMPARATOR_OFFSET = 9.0e-3;   // 3 sigma at the 3 mV sigma limit, so 18 mV of V_od
   localparam real SENSE_TAU = 1.2;              // sense node time constant at its bound, ns
   localparam real TRIM_INPUT = 0.3;             // full static imbalance at the pins, V
-  localparam real WATCHDOG = 100000.0;          // ns, about ten times the whole run
+  localparam real WATCHDOG = 100000.0;          // ns, about six times the whole run
   localparam int  HOLD_CYCLES = 20;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
+  logic       load = 1'b0;
+  logic [4:0] code_in = 5'd0;
   logic       comp;
   logic       comp_latch;
   logic       scramble = 1'b0;                  // comp from a pattern, to show that an idle SAR ignores it
@@ -33,13 +35,15 @@ module trim_sar_tb;
 
   // DEVICE AND MODEL
   trim_sar dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .start (start),
-    .comp  (comp),
-    .code  (code),
-    .done  (done),
-    .busy  (busy)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .start   (start),
+    .load    (load),
+    .code_in (code_in),
+    .comp    (comp),
+    .code    (code),
+    .done    (done),
+    .busy    (busy)
   );
 
   aquel_model model (
@@ -146,9 +150,10 @@ module trim_sar_tb;
     check(code === 5'd16 && busy === 1'b1 && done === 1'b0, "edge that takes start");
   endtask
 
-  // Follows a started search to done and checks busy and done on every edge.
-  task automatic finish_search(input int expected, input string label);
-    int cycles = 0;
+  // Follows a started search to done and checks busy and done on every edge. edges_done
+  // counts the edges already taken after the one that took start.
+  task automatic finish_search_after(input int edges_done, input int expected, input string label);
+    int cycles = edges_done;
     while (done !== 1'b1 && cycles < 4 * SEARCH_CYCLES) begin
       next_edge();
       cycles++;
@@ -157,6 +162,21 @@ module trim_sar_tb;
     check(cycles == SEARCH_CYCLES, $sformatf("%s: done after %0d edges", label, cycles));
     check(busy === 1'b0 && done === 1'b1, {label, ": busy falls with done"});
     check(code === expected[4:0], $sformatf("%s: result %0d, expected %0d", label, code, expected));
+  endtask
+
+  task automatic finish_search(input int expected, input string label);
+    finish_search_after(0, expected, label);
+  endtask
+
+  // One rising edge with load high and the stored code on code_in, outside a search
+  task automatic load_code(input int value, input string label);
+    code_in = value[4:0];
+    load = 1'b1;
+    next_edge();
+    load = 1'b0;
+    code_in = ~value[4:0];
+    check(code === value[4:0] && done === 1'b1 && busy === 1'b0,
+          $sformatf("%s: code %0d loaded", label, value));
   endtask
 
   task automatic search(input int target, input string label);
@@ -271,6 +291,104 @@ module trim_sar_tb;
     scramble = 1'b0;
     apply_reset();
     search(7, "after hold");
+
+    // EVERY CODE LOADED
+    // Each code is loaded from reset, then its complement on the next edge, so that every
+    // bit is loaded both ways right after the opposite value.
+    for (int value = 0; value < 32; value++) begin
+      apply_reset();
+      load_code(value, "from reset");
+      check_model_output();
+      load_code(31 - value, $sformatf("complement of %0d", value));
+      repeat (2) next_edge();
+      check(code === 5'(31 - value) && done === 1'b1 && busy === 1'b0, "loaded code held");
+      check_model_output();
+    end
+
+    // code_in with load low
+    apply_reset();
+    load_code(12, "before code_in moves");
+    for (int cycle = 0; cycle < HOLD_CYCLES; cycle++) begin
+      code_in = 5'(cycle * 7 + 3);
+      next_edge();
+      check(code === 5'd12 && done === 1'b1 && busy === 1'b0, "code_in ignored with load low");
+    end
+
+    // LOAD DURING A SEARCH
+    // load on any edge of a search, the last one included, leaves its result and done alone.
+    for (int edge_count = 1; edge_count <= SEARCH_CYCLES; edge_count++) begin
+      string label;
+      label = $sformatf("load on edge %0d of a search", edge_count);
+      load_code(2, {label, ", before"});
+      vref = vref_for(19, offset);
+      next_edge();
+      take_start();
+      repeat (edge_count - 1) begin
+        next_edge();
+        check(busy === 1'b1 && done === 1'b0, {label, ": busy without done"});
+      end
+      code_in = 5'd5;
+      load = 1'b1;
+      next_edge();
+      load = 1'b0;
+      if (edge_count < SEARCH_CYCLES) begin
+        check(busy === 1'b1 && done === 1'b0, {label, ": load ignored"});
+        finish_search_after(edge_count, 19, label);
+      end else begin
+        check(busy === 1'b0 && done === 1'b1 && code === 5'd19, {label, ": result kept"});
+      end
+      next_edge();
+      check(code === 5'd19 && done === 1'b1 && busy === 1'b0, {label, ": result held"});
+    end
+
+    // load held high through a whole search takes code_in on the edge after done.
+    vref = vref_for(11, offset);
+    next_edge();
+    code_in = 5'd29;
+    load = 1'b1;
+    take_start();
+    finish_search(11, "load held during a search");
+    next_edge();
+    load = 1'b0;
+    check(code === 5'd29 && done === 1'b1 && busy === 1'b0, "load held, edge after done");
+
+    // LOAD WITH START
+    for (int value = 0; value < 32; value += 31) begin
+      load_code(value, "before load with start");
+      vref = vref_for(24, offset);
+      next_edge();
+      code_in = value[4:0];
+      load = 1'b1;
+      take_start();
+      load = 1'b0;
+      finish_search(24, $sformatf("start with load of code %0d", value));
+    end
+
+    // LOAD RIGHT AFTER A SEARCH
+    search(6, "before load");
+    load_code(25, "right after a search");
+    search(9, "search after load");
+    load_code(0, "right after the second search");
+
+    // RESET AFTER LOAD
+    load_code(27, "before reset");
+    apply_reset();
+    load_code(4, "before reset with load high");
+    code_in = 5'd13;
+    load = 1'b1;
+    #(0.3 * PERIOD);
+    rst_n = 1'b0;
+    #0.1;
+    check_reset_state("rst_n with load high");
+    repeat (2) next_edge();
+    check_reset_state("load high during reset");
+    load = 1'b0;
+    rst_n = 1'b1;
+    repeat (3) begin
+      next_edge();
+      check_reset_state("after release, load low");
+    end
+    search(16, "after load and reset");
 
     finish_run();
   end
