@@ -124,6 +124,36 @@ The search runs on the whole driver with the SAR in Icarus through ngspice's d_c
 
 A search takes 7 clock periods counting the one in which start is taken, 70 ns at 100 MHz. The trial bit is kept while V_od(+) is below vref, so the search settles on the highest code below vref. At tt the search in the picture goes 16, 24, 20, 18, 17 and settles on 16.
 
+## Power-up and production trim
+
+Reset leaves the code at 16, which is up to 9.7% away from 1.5 Vpp,d at the corners (see the table under Swing per code). The code found at production trim is therefore stored off the macro, in a fuse bank or one-time memory, and loaded at every power-up through the load pins.
+
+| pin | direction | function |
+|---|---|---|
+| code_in[4:0] | in | stored trim code, copied to code[4:0] on a rising clk edge with load high |
+| load | in | loads code_in[4:0] on the next rising clk edge, ignored while a search runs |
+
+Both pins are sampled on the rising clk edge. They must come from a register on the same clock, as start does, and settle within 3 ns of the edge that launches them.
+
+### Power-up
+
+1. Apply vcc, vdd and ibias, with rst_n low.
+2. Release rst_n. The code is 16, and done and busy are low.
+3. Put the stored code on code_in[4:0] and hold load high for one rising clk edge, with start low. The clock needs to run for that edge only.
+4. done goes high on the same edge and confirms the load. The code is then held until the next reset, start or load.
+
+The input and vref need no particular state during a load, because the sense divider keeps its vref leg at vss outside a search. If start and load are high on the same edge, start wins and a search begins. A load during a search is ignored, and the search runs to its end. load held high copies code_in on every rising edge outside a search.
+
+### Production trim
+
+The search compares the DC output with vref, so it needs a static input and a running clock:
+
+- The input is held at +300 mV differential (inp above inn), static. The source must be DC-coupled, because the pin common mode sits at 2.13 to 2.36 V, where the on-chip termination sets it, and each side should float in common mode behind 50 Ω.
+- vref is applied at 0.755 V from a 10 Ω source.
+- clk runs at 100 MHz, rst_n is high and load is low.
+
+Then start is held high for one rising clk edge. busy rises on that edge, and done rises six edges later, 7 clock periods in all. Once done is high, the code is read from code[4:0] and written to the off-macro store. The code is held until the next reset, start or load, so normal operation can begin right after the search.
+
 ## Trim logic
 
 trim_sar is synthesisable SystemVerilog. Its self-checking testbench runs every code's search from reset at both ±3σ comparator offsets, searches from a previous code, start asserted during a search, rst_n asserted mid-search and the code held afterwards, against the model's swing per code, and all 1157 checks pass (`logic` bench). Through the kit's stock OpenROAD flow at 100 MHz it synthesises to 53 cells and 1005 µm² (13 flip-flops), and after placement and repair it takes 1183 µm² of a 75.6 µm square core, 22%, routed with no violation (`flow` bench).
