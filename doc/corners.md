@@ -104,7 +104,7 @@ The DAC search emulation was run with 30 mismatch samples at the two crossings w
 
 The follower ringing bench gave no value at any corner, crossed or not. ngspice stopped with "unknown subckt: level_shift", because the bench instantiates the level shifter, the output stage and the cascode bias alone, while the configuration lists driver_core as the cell and supplies only listed cells and their contents to a deck that names them. The same failure comes from `signoff sim signoff/aquel.toml level_shift_step --corner tt`, so the follower_ringing row is unmeasured in the project's own configuration too. We mended the bench, not the circuit, by including the three block schematics in the deck. The row then reads 0.93-2.03% at the six crossings (level_shift run) and 0.40-2.80% at the five sign-off corners, worst at slow_cold (reference run). Since then the bench drives the whole driver from its pins and probes the output pair's bases inside the core, so it simulates the extracted core like every other bench.
 
-The DAC search emulation stopped at passives_fast_hot_low, sample 22 (dac_mismatch run), with "Transient op failed, timestep too small" at the first point of the sweep at -300 mV, code 0, on the pre-amplifier device xqp, which is then off. The log also shows the HBT temperature limiter receiving NaN, the self-heating trap at near-zero current that the Tool notes for this machine (ngspice) describe. The rows swing_low_mismatch and swing_high_mismatch are therefore unmeasured at that crossing. A scratch copy of that run (under /tmp/crossed_dac22, not kept) failed the same way when rerun, and also when an operating point at code 31 with the input already flipped came first. Sweeping the same polarity from code 31 down to 0 converged at all 32 codes. The operating point exists, and the trap is in how the sweep reaches it. The smallest change is in the bench, not the circuit: run the -300 mV sweep from code 31 downwards and let the post script sort the codes. That change has since been made. The crossing is now also kept in CI as a configuration of its own, signoff/crossing.toml, which runs the `dac` bench with 30 mismatch samples at passives_fast_hot_low on the extracted core, with the project rows swing_low_crossed and swing_high_crossed at the specification's swing limits. In the CI run (`make check` on a clean clone) they read 1.456 and 1.575 Vpp,d (sample 8, 0.2 mV inside the limit), and no sample lost its operating point.
+The DAC search emulation stopped at passives_fast_hot_low, sample 22 (dac_mismatch run), with "Transient op failed, timestep too small" at the first point of the sweep at -300 mV, code 0, on the pre-amplifier device xqp, which is then off. The log also shows the HBT temperature limiter receiving NaN, the self-heating trap at near-zero current that the Tool notes for this machine (ngspice) describe. The rows swing_low_mismatch and swing_high_mismatch are therefore unmeasured at that crossing. A scratch copy of that run (not kept) failed the same way when rerun, and also when an operating point at code 31 with the input already flipped came first. Sweeping the same polarity from code 31 down to 0 converged at all 32 codes. The operating point exists, and the trap is in how the sweep reaches it. The smallest change is in the bench, not the circuit: run the -300 mV sweep from code 31 downwards and let the post script sort the codes. That change has since been made. The crossing is now also kept in CI as a configuration of its own, signoff/crossing.toml, which runs the `dac` bench with 30 mismatch samples at passives_fast_hot_low on the extracted core, with the project rows swing_low_crossed and swing_high_crossed at the specification's swing limits. In the CI run (`make check` on a clean clone) they read 1.456 and 1.575 Vpp,d (sample 8, 0.2 mV inside the limit), and no sample lost its operating point.
 
 ## Margins that the crossings move
 
