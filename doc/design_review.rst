@@ -44,8 +44,8 @@ in ``signoff/pending``.
      - serious
      - rppd tail resistor, so I_P*R_P tracks the sheet resistance; the steering
        residue sits inside the trim loop.
-     - Rows ``vce_eye`` and ``vce_thd``; ``off_side_drop_mv`` (unsteered current plus the sense divider's current, on 50 ohm) printed by the ``dac``
-       bench.
+     - Rows ``vce_eye`` and ``vce_thd``; ``off_side_drop_mv`` (unsteered current plus the sense divider's current, on 50 ohm) printed by the ``model``
+       bench at code 16.
    * - Both comparator inputs at vcc/2 = 1.19-1.31 V in trim, above vdd, and sn at
        1.56-1.69 V in run mode, over the 1.6 V limit of the lv MOS.
      - serious
@@ -72,8 +72,8 @@ in ``signoff/pending``.
      - serious
      - A DC bench sweeps the 32 codes with the divider and emulates the search,
        30 fixed seeds at every corner.
-     - ``dac`` bench: rows ``swing_low_mismatch``, ``swing_high_mismatch``, and
-       ``worst_step_lsb`` printed.
+     - ``dac`` bench: rows ``swing_low_mismatch`` and ``swing_high_mismatch``;
+       ``worst_step_lsb`` printed by the ``model`` bench from its whole-path sweep.
    * - A DC-coupled bench source at vcc - 0.25 V through 25 ohm sets 84% of the pin
        common mode, so an open vcm_in passes every row.
      - serious

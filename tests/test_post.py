@@ -166,6 +166,18 @@ def test_search_rejects_wrong_table():
         search.successive_approximation([True] * 31)
 
 
+def test_steps_find_the_worst_step():
+    swings = [1.2 + 0.02 * code for code in range(32)]
+    swings[16] = swings[15] - 0.01
+    step, worst = search.steps(swings)
+    assert step == pytest.approx(0.02)
+    assert worst == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        search.steps(swings[::-1])
+    with pytest.raises(ValueError):
+        search.steps([1.0])
+
+
 def test_swing_at_takes_plus_less_minus_of_its_code():
     codes = np.array([15, 16, 17] * 3)
     vod = np.array([0.70, 0.75, 0.80, 0.0, 0.0, 0.0, -0.69, -0.74, -0.79])

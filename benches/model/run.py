@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import extract  # noqa: E402
 import post  # noqa: E402
 import rawfile  # noqa: E402
+import search  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model", "aquel_model.sv")
 SWING_BENCH = os.path.join(HERE, "swing_tb.sv")
@@ -32,7 +33,7 @@ class BenchError(RuntimeError):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
@@ -185,8 +186,11 @@ def path_bench(env):
     ngspice(env, "path")
     plus = plot(env, "swing_plus.raw", "dc", 32)
     minus = plot(env, "swing_minus.raw", "dc", 32)
-    return (post.sweep(plus, "v(outp)") - post.sweep(plus, "v(outn)")
-            - post.sweep(minus, "v(outp)") + post.sweep(minus, "v(outn)"))
+    swings = (post.sweep(plus, "v(outp)") - post.sweep(plus, "v(outn)")
+              - post.sweep(minus, "v(outp)") + post.sweep(minus, "v(outn)"))
+    # The off side's drop holds its unsteered current and the sense divider's current.
+    off_drop = float(env["SIGNOFF_VDD"]) - post.sweep(plus, "v(outp)")[16]
+    return swings, off_drop
 
 
 def main():
@@ -201,7 +205,7 @@ def main():
     model = model_bench(env)
 
     # The whole path runs after the fit and feeds nothing back into it.
-    transistor = path_bench(env)
+    transistor, off_drop = path_bench(env)
     swing_error, swing_code, step_error, step_code = extract.compare(transistor, model)
 
     with open(os.path.join(folder, "swing.csv"), "w") as handle:
@@ -212,6 +216,10 @@ def main():
     for name, value in {**parameters, **preamp_notes, **core_notes}.items():
         print(f"{name} = {value:.6g}")
     print(f"transistor_swing_code16_vppd = {transistor[16]:.5f}")
+    print(f"off_side_drop_mv = {1000 * off_drop:.2f}")
+    mean_step, worst_step = search.steps(transistor)
+    print(f"lsb_mv = {1000 * mean_step:.3f}")
+    print(f"worst_step_lsb = {worst_step:.3f}")
     print(f"model_swing_code16_vppd = {model[16]:.5f}")
     print(f"swing_error_pct = {swing_error:.4f}")
     print(f"# swing_error_pct at code {swing_code}")

@@ -1,4 +1,4 @@
-"""The trim search replayed on swept decisions, and the swing at the code it settles on."""
+"""The trim search replayed on swept decisions, the swing at the code it settles on, and the steps of a code sweep."""
 import numpy as np
 
 BITS = 5
@@ -18,6 +18,17 @@ def successive_approximation(below, bits=BITS):
         if below[trial]:
             code = trial
     return code
+
+
+def steps(swings):
+    """Mean step of a code sweep and its smallest step in mean steps."""
+    swings = np.asarray(swings, dtype=float)
+    if swings.ndim != 1 or swings.size < 2:
+        raise ValueError("need a sweep of at least two codes")
+    mean_step = (swings[-1] - swings[0]) / (swings.size - 1)
+    if mean_step <= 0:
+        raise ValueError("the swing does not rise with the code")
+    return mean_step, np.min(np.diff(swings)) / mean_step
 
 
 def swing_at(codes, vod, code):
