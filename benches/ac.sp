@@ -11,7 +11,7 @@ vstimn stimn mid dc 0 ac 0.5 180
 .control
 * SAVED VECTORS
 * Only what the post script and the measures read, found from the netlist as simulated.
-shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn inp inn
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn inp inn ibias
 source saves.cir
 remcirc
 save $bench_saves
@@ -21,6 +21,8 @@ write ac_op.raw
 set run = $curplot
 let pin_cm = ({$run}.v(inp) + {$run}.v(inn)) / 2
 echo "pin_cm_v = $&pin_cm"
+let ibias_pin = {$run}.v(ibias)
+echo "ibias_pin_v = $&ibias_pin"
 
 ac dec 50 100meg 100g
 write ac_response.raw v(outp) v(outn) v(inp) v(inn)

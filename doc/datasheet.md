@@ -15,8 +15,10 @@ Every figure below names where it comes from. Unless stated otherwise it comes f
 | clk | in | trim clock, 100 MHz, 1.2 V logic |
 | rst_n | in | asynchronous reset of the trim logic, active low |
 | start | in | starts a trim search on the next rising clk edge |
-| code[4:0] | out | tail trim code, 16 after reset, held until reset or start |
-| done | out | high once a search has latched its code |
+| load | in | copies code_in[4:0] to the code on the next rising clk edge, outside a search |
+| code_in[4:0] | in | stored trim code for power-up |
+| code[4:0] | out | tail trim code, 16 after reset, held until reset, start or load |
+| done | out | high once a search or a load has latched its code |
 | vcc | supply | analog supply, 2.5 V |
 | vdd | supply | comparator, DAC switches and logic, 1.2 V |
 | vss | ground | common return and substrate |
@@ -30,7 +32,8 @@ Every figure below names where it comes from. Unless stated otherwise it comes f
 | temperature | 0 to 85 °C |
 | process corners | tt, slow (ss, wcs) and fast (ff, bcs), as tt, slow_cold, slow_hot, fast_cold and fast_hot |
 | input | 600 mVpp,d at the pins (±300 mV), 15 ps 0-100% edges, from 50 Ω a side floating in common mode |
-| input common mode | set by the on-chip termination, 2.245 V at tt (`ac` bench) |
+| input common mode | set by the on-chip termination, 2.245 V at tt (`ac` bench); the data source is AC-coupled or floats in common mode |
+| ibias pin voltage | 1.16 to 1.43 V over the five corners (`ac` bench, extracted), above vdd at four of them, so the bias source must comply up to 1.5 V |
 | load | 20 Ω in series with 50 fF per arm |
 | trim | input held at +300 mV, `start` pulsed with clk running, vref at 0.755 V |
 
@@ -162,10 +165,12 @@ trim_sar is synthesisable SystemVerilog. Its self-checking testbench runs every 
 
 ![driver_core, devices and Metal1 to Metal4](driver_core_layout.png)
 
-The drawn core is 436 µm by 354 µm. It passes the kit's DRC with zero errors and matches its schematic in LVS (signoff/driver_core.toml in the CI run). The floorplan, the DAC array and the hand estimates of what extraction leaves out are in doc/layout.md.
+The drawn core is 436 µm by 354 µm. It passes the kit's DRC with zero errors and matches its schematic in LVS (signoff/driver_core.toml in the CI run). The DRC run is the kit's main rule deck, without the density and antenna rules, which are left to the chip's assembly. The floorplan, the DAC array and the hand estimates of what extraction leaves out are in doc/layout.md.
 
 ## Not covered
 
 - Noise is not simulated. ngspice's devices are silent in transient.
 - Crossed corners (slow devices with fast passives and the reverse) are recorded separately in doc/corners.md, from `make crossed` on the schematic before the last repairs. The tightest one, passives_fast_hot_low, stays in CI (signoff/crossing.toml), where the highest swing with mismatch is 1.5748 Vpp,d against 1.575.
 - Wire resistance is not extracted. doc/layout.md gives hand estimates for the high-current paths.
+- Input and output return losses are not simulated.
+- The layout's density and antenna rules are not run.
