@@ -80,6 +80,12 @@ trim: all layout
 logic:
 	bash benches/logic/run.sh
 
+# Load on each trim pin of the extracted core, for the flow's constraints
+.PHONY: code-loads
+code-loads: layout
+	signoff extract $(CONFIG) driver_core
+	$(PYTHON) flow/code_loads.py
+
 # SAR through the PDK's stock OpenROAD flow, then its slack at the slow and fast corners
 .PHONY: flow
 flow:

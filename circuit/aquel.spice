@@ -21,6 +21,7 @@ cwoutn outn vss 15f
 cwsp sp vss 4f
 cwsn sn vss 4f
 cwcomp comp vss 5f
+cwbusy busy vss 5f
 cwcode4 code4 vss 5f
 cwcode3 code3 vss 5f
 cwcode2 code2 vss 5f

@@ -1,10 +1,14 @@
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-export DESIGN_NAME = trim_sar
+export DESIGN_NAME = trim_sar_top
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES := $(FLOW_DIR)/../rtl/trim_sar.sv
+export VERILOG_FILES := $(FLOW_DIR)/trim_sar_top.sv $(FLOW_DIR)/../rtl/trim_sar.sv
 export SDC_FILE := $(FLOW_DIR)/trim_sar.sdc
+
+# ANALOG PINS
+# The drivers and the comp receiver are instantiated in the top and kept from here on.
+export PRE_FLOORPLAN_TCL := $(FLOW_DIR)/keep_drivers.tcl
 
 # FLOORPLAN
 # The stock power grid sets the core, because its TopMetal straps need more than 53.6 um
@@ -26,6 +30,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # The kit's Liberty allows a fanout of 8, which binds the tree's leaves too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_16
 
 # ROUTING
 # The platform's tracks miss the cells' grid, so they are made again on the site's pitch.

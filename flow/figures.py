@@ -8,6 +8,13 @@ SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 DERATE = re.compile(r"^\s*set_timing_derate\b(.*)$", re.MULTILINE)
 VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
 ROUTER_COUNT = re.compile(r"DRT-0199\]\s+Number of violations = (\d+)")
+PIN_CELL = re.compile(r"^pin_cell (\S+) (\S+)\s*$", re.MULTILINE)
+BENCH_CELL = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+vdd\s+0\s+(sg13g2_\w+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+# Pins of the trim logic that reach aquel, as the flow and the trim testbench name them.
+ANALOG_PINS = {"code[4]": "code4", "code[3]": "code3", "code[2]": "code2", "code[1]": "code1",
+               "code[0]": "code0", "busy": "busy", "comp": "comp"}
+RECEIVED = {"comp"}
 
 
 def worst_slack(text, kind):
@@ -81,6 +88,47 @@ def route_violations(report, log):
     return entries
 
 
+def violation_count(text, kind):
+    """Count of max_slew or max_capacitance violations that timing.tcl printed."""
+    found = re.findall(rf"^{kind}_violations (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines of {kind} violations, expected exactly one")
+    if not found[0].isdigit():
+        raise ValueError(f"{kind} violations is not a count: {found[0]!r}")
+    return int(found[0])
+
+
+def flow_cells(text):
+    """Cells on each analog pin in the final netlist: the driver of an output, the receiver of comp."""
+    cells = {}
+    for pin, cell in PIN_CELL.findall(text):
+        cells.setdefault(pin, []).append(cell)
+    return cells
+
+
+def bench_cells(fragment):
+    """Cell on each analog pin in the testbench's driver fragment, keyed as the flow names the pin."""
+    cells = {}
+    for output, source, cell in BENCH_CELL.findall(fragment):
+        for pin, node in ANALOG_PINS.items():
+            if node == (source if pin in RECEIVED else output):
+                if pin in cells:
+                    raise ValueError(f"the testbench puts two cells on {node}")
+                cells[pin] = cell
+    return cells
+
+
+def driver_mismatch(text, fragment):
+    """Analog pins whose cell in the final netlist is not exactly the one the testbench simulates."""
+    placed, simulated = flow_cells(text), bench_cells(fragment)
+    unknown = set(placed) - set(ANALOG_PINS)
+    if unknown:
+        raise ValueError(f"cells reported on unknown pins: {sorted(unknown)}")
+    if not placed:
+        raise ValueError("the timing log names no cell on the analog pins")
+    return sum(1 for pin in ANALOG_PINS if placed.get(pin, ["none"]) != [simulated.get(pin)])
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():
@@ -89,10 +137,10 @@ def read(path):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: figures.py TIMING_DIR REPORTS_DIR LOG_DIR", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: figures.py TIMING_DIR REPORTS_DIR LOG_DIR DRIVER_FRAGMENT", file=sys.stderr)
         return 2
-    timing, reports, logs = (Path(arg) for arg in argv[1:])
+    timing, reports, logs, fragment = (Path(arg) for arg in argv[1:])
 
     def corner_slack(corner, kind):
         check_constraints(read(timing / f"{corner}.check_setup.txt"))
@@ -106,6 +154,11 @@ def main(argv):
                                             for corner in ("slow", "fast"))))
     steps.append(("route_violations", lambda: route_violations(
         read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))))
+    for kind in ("max_slew", "max_capacitance"):
+        steps.append((f"{kind}_violations", functools.partial(
+            lambda kind: max(violation_count(read(timing / f"{corner}.log"), kind)
+                             for corner in ("slow", "fast")), kind)))
+    steps.append(("driver_mismatch", lambda: driver_mismatch(read(timing / "slow.log"), read(fragment))))
 
     status = 0
     for name, measure in steps:

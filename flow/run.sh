@@ -6,9 +6,9 @@ cd "$(dirname "$0")/.."
 root=$PWD
 work=$root/build/flow
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
-results=$work/results/ihp-sg13g2/trim_sar/base
-reports=$work/reports/ihp-sg13g2/trim_sar/base
-logs=$work/logs/ihp-sg13g2/trim_sar/base
+results=$work/results/ihp-sg13g2/trim_sar_top/base
+reports=$work/reports/ihp-sg13g2/trim_sar_top/base
+logs=$work/logs/ihp-sg13g2/trim_sar_top/base
 
 # Every figure comes from this run, so nothing of an earlier one is kept.
 rm -rf "$work"
@@ -44,4 +44,4 @@ for corner in slow fast; do
 done
 
 # FIGURES
-python3 flow/figures.py "$work/timing" "$reports" "$logs"
+python3 flow/figures.py "$work/timing" "$reports" "$logs" benches/lib/code_drivers.inc

@@ -26,3 +26,24 @@ sta::redirect_file_end
 
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# ELECTRICAL LIMITS
+puts "max_slew_violations [sta::max_slew_violation_count]"
+puts "max_capacitance_violations [sta::max_capacitance_violation_count]"
+
+# CELLS ON THE ANALOG PINS
+# The driver of each output to the core and every cell that comp reaches, for comparison with
+# the cells that the trim testbench simulates.
+set block [ord::get_db_block]
+foreach port {code[4] code[3] code[2] code[1] code[0] busy comp} {
+  set bterm [$block findBTerm $port]
+  if { $bterm == "NULL" } {
+    puts "pin_cell $port none"
+    continue
+  }
+  foreach iterm [[$bterm getNet] getITerms] {
+    if { ($port == "comp" && [$iterm isInputSignal]) || ($port != "comp" && [$iterm isOutputSignal]) } {
+      puts "pin_cell $port [[[$iterm getInst] getMaster] getName]"
+    }
+  }
+}

@@ -204,6 +204,67 @@ def test_route_missing_or_disagreeing_fails(report, log):
         flow.route_violations(report, log)
 
 
+# CELLS ON THE ANALOG PINS
+FRAGMENT = """\
+* TRIM DRIVERS
+xdrive_code4 code4 code4_sar vdd 0 sg13g2_buf_16
+xdrive_code3 code3 code3_sar vdd 0 sg13g2_buf_16
+xdrive_code2 code2 code2_sar vdd 0 sg13g2_buf_8
+xdrive_code1 code1 code1_sar vdd 0 sg13g2_buf_4
+xdrive_code0 code0 code0_sar vdd 0 sg13g2_buf_2
+xdrive_busy busy busy_sar vdd 0 sg13g2_buf_1
+xreceive_comp comp_sar comp vdd 0 sg13g2_buf_1
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+"""
+
+PIN_CELLS = """\
+pin_cell code[4] sg13g2_buf_16
+pin_cell code[3] sg13g2_buf_16
+pin_cell code[2] sg13g2_buf_8
+pin_cell code[1] sg13g2_buf_4
+pin_cell code[0] sg13g2_buf_2
+pin_cell busy sg13g2_buf_1
+pin_cell comp sg13g2_buf_1
+"""
+
+ELECTRICAL = "max_slew_violations 0\nmax_capacitance_violations 0\n"
+
+
+def test_driver_mismatch_known_answer():
+    assert flow.driver_mismatch(PIN_CELLS, FRAGMENT) == 0
+    resized = PIN_CELLS.replace("code[4] sg13g2_buf_16", "code[4] sg13g2_buf_1")
+    assert flow.driver_mismatch(resized, FRAGMENT) == 1
+    bench_minimum = FRAGMENT.replace("sg13g2_buf_16", "sg13g2_buf_1")
+    assert flow.driver_mismatch(PIN_CELLS, bench_minimum) == 2
+
+
+def test_driver_mismatch_counts_missing_and_extra_cells():
+    assert flow.driver_mismatch(PIN_CELLS.replace("pin_cell busy sg13g2_buf_1\n", ""), FRAGMENT) == 1
+    buffered = PIN_CELLS + "pin_cell comp sg13g2_buf_2\n"
+    assert flow.driver_mismatch(buffered, FRAGMENT) == 1
+    assert flow.driver_mismatch(PIN_CELLS, FRAGMENT.replace("xreceive_comp comp_sar comp", "xreceive_comp comp_sar cmp")) == 1
+
+
+def test_driver_comp_is_keyed_by_its_input():
+    swapped = FRAGMENT.replace("xreceive_comp comp_sar comp vdd 0 sg13g2_buf_1",
+                               "xreceive_comp comp comp_sar vdd 0 sg13g2_buf_1")
+    assert flow.driver_mismatch(PIN_CELLS, swapped) == 1
+
+
+@pytest.mark.parametrize("text", ["", "worst slack max 0.5\n", "pin_cell clk sg13g2_buf_1\n" + PIN_CELLS])
+def test_driver_mismatch_garbled_fails(text):
+    with pytest.raises(ValueError):
+        flow.driver_mismatch(text, FRAGMENT)
+
+
+def test_violation_count():
+    assert flow.violation_count("max_slew_violations 3\nmax_capacitance_violations 0\n", "max_slew") == 3
+    assert flow.violation_count(ELECTRICAL, "max_capacitance") == 0
+    for text in ("", "max_slew_violations\n", "max_slew_violations -1\n", "max_slew_violations 1\nmax_slew_violations 1\n"):
+        with pytest.raises(ValueError):
+            flow.violation_count(text, "max_slew")
+
+
 # FLOW FIGURES FROM FILES
 def write_run(tmp_path, slow_derate="0.9500", fast_derate="0.9500"):
     timing = tmp_path / "timing"
@@ -214,13 +275,16 @@ def write_run(tmp_path, slow_derate="0.9500", fast_derate="0.9500"):
     slacks = {"slow": ("0.5190", "0.3528"), "fast": ("1.0330", "0.0897")}
     derates = {"slow": slow_derate, "fast": fast_derate}
     for corner, (setup, hold) in slacks.items():
-        (timing / f"{corner}.log").write_text(f"worst slack max {setup}\nworst slack min {hold}\n")
+        (timing / f"{corner}.log").write_text(
+            f"worst slack max {setup}\nworst slack min {hold}\n" + ELECTRICAL + PIN_CELLS)
         (timing / f"{corner}.check_setup.txt").write_text("")
         (timing / f"{corner}.sdc").write_text(
             f"set_timing_derate -early {derates[corner]}\nset_timing_derate -late 1.0500\n")
     (reports / "5_route_drc.rpt").write_text("")
     (logs / "5_2_route.log").write_text(ROUTER_LOG_CLEAN)
-    return ["figures.py", str(timing), str(reports), str(logs)]
+    fragment = tmp_path / "drivers.inc"
+    fragment.write_text(FRAGMENT)
+    return ["figures.py", str(timing), str(reports), str(logs), str(fragment)]
 
 
 def test_flow_figures(tmp_path, capsys):
@@ -232,6 +296,9 @@ def test_flow_figures(tmp_path, capsys):
         "hold_slack_fast_ns = 0.0897",
         "derate_pct = 5",
         "route_violations = 0",
+        "max_slew_violations = 0",
+        "max_capacitance_violations = 0",
+        "driver_mismatch = 0",
     ]
 
 
