@@ -33,9 +33,13 @@ vstart start_src 0 pwl(0 0 52n 0 52.1n {vdd_logic} 62n {vdd_logic} 62.1n 0
 + 272n 0 272.1n {vdd_logic} 282n {vdd_logic} 282.1n 0)
 
 * TRIM LOGIC
-* The SAR runs in Icarus through d_cosim. Bridges get explicit 10 ps delays and
-* 50 ps edges because their 1 ns defaults would eat into the half-period budget.
-aadc [start_src rst_src comp clk] [start_d rst_d comp_d clk_d] logic_in
+* The SAR runs in Icarus through d_cosim, and its outputs reach aquel through the kit cells
+* that the flow places on them. The input bridge gets an explicit 10 ps delay and the output
+* bridge 50 ps edges, because their 1 ns defaults would eat into the half-period budget. The
+* SAR's own 650 ps is its clock tree and register up to the drivers' inputs, as the flow
+* times them at the kit's slow corner.
+.include benches/lib/code_drivers.inc
+aadc [start_src rst_src comp_sar clk] [start_d rst_d comp_d clk_d] logic_in
 .model logic_in adc_bridge in_low = {vdd_logic / 2} in_high = {vdd_logic / 2} rise_delay = 10p fall_delay = 10p
 aload0 load_d load_low
 aload1 code_in4_d load_low
@@ -46,15 +50,15 @@ aload5 code_in0_d load_low
 .model load_low d_pulldown
 asar [load_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d start_d rst_d comp_d clk_d]
 + [busy_d done_d code4_d code3_d code2_d code1_d code0_d] null sar
-.model sar d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/trim_sar.vvp"] delay = 10p
-adac [code0_d code1_d code2_d code3_d code4_d done_d busy_d] [code0 code1 code2 code3 code4 done busy] logic_out
+.model sar d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/trim_sar.vvp"] delay = 650p
+adac [code0_d code1_d code2_d code3_d code4_d done_d busy_d] [code0_sar code1_sar code2_sar code3_sar code4_sar done busy_sar] logic_out
 .model logic_out dac_bridge out_low = 0 out_high = {vdd_logic} out_undef = {vdd_logic / 2} input_load = 1e-15 t_rise = 50p t_fall = 50p
 cdone done 0 5f
 
 .control
 * SAVED VECTORS
 * Only what the post script and the measures read, found from the netlist as simulated.
-shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn code0 code1 code2 code3 code4 done start_src
+shell python3 $ROOT/benches/post/saves.py run.sp saves.cir outp outn clk code0 code1 code2 code3 code4 done start_src
 source saves.cir
 remcirc
 save $bench_saves
@@ -96,5 +100,40 @@ end
 echo "code_nom = $&code_nom"
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"
+
+* CODE LINE DELAY
+* Every 50% crossing of a code line after the reset is released, timed from the rising clock
+* edge before it, interpolated between time points.
+let vhalf = vlogic / 2
+meas tran clk_first when v(clk) = $&vhalf rise = 1
+let last = length(time) - 1
+let time_new = time[1,last]
+let time_old = time[0,last - 1]
+let code_delay = 0
+let code_crossings = 0
+foreach bit 4 3 2 1 0
+  let line_new = v(code$bit)[1,last]
+  let line_old = v(code$bit)[0,last - 1]
+  let crossed = ((line_old - vhalf) * (line_new - vhalf) lt 0) * (time_new gt 50n)
+  let crossing = time_old + (vhalf - line_old) / (line_new - line_old + 1e-30) * (time_new - time_old)
+  let phase = crossing - clk_first - floor((crossing - clk_first) / 10n) * 10n
+  let line_delay = vecmax(crossed * phase)
+  let code_delay = max(code_delay, line_delay)
+  let code_crossings = code_crossings + mean(crossed) * length(crossed)
+  if $bit eq 4
+    let code4_delay = line_delay * 1e9
+    let code4_crossings = mean(crossed) * length(crossed)
+  end
+end
+let code_delay = code_delay * 1e9
+
+* A line that never switches gives no delay, so each figure needs crossings behind it.
+echo "code_crossings = $&code_crossings"
+if code_crossings gt 0
+  echo "code_delay_ns = $&code_delay"
+end
+if code4_crossings gt 0
+  echo "code4_delay_ns = $&code4_delay"
+end
 .endc
 .end
