@@ -12,8 +12,8 @@ export PRE_FLOORPLAN_TCL := $(FLOW_DIR)/keep_drivers.tcl
 
 # FLOORPLAN
 # The stock power grid sets the core, because its TopMetal straps need more than 53.6 um
-# across. The cells fill 22% of it (about 1200 um2 once buffered). The ring takes the 17.5 um
-# margin on every side.
+# across. The cells fill 32% of it (about 1710 um2 with the code drivers). The ring takes the
+# 17.5 um margin on every side.
 export DIE_AREA = 0 0 110.6 110.6
 export CORE_AREA = 17.5 17.5 93.1 93.1
 export PLACE_DENSITY = 0.60
@@ -30,6 +30,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # The kit's Liberty allows a fanout of 8, which binds the tree's leaves too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The tree is built of the largest buffer only, because its latency counts against the code
+# outputs, which the comparator reads on the clock's falling edge at the pin.
 export CTS_BUF_LIST = sg13g2_buf_16
 
 # ROUTING
