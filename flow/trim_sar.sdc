@@ -36,11 +36,6 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports comp]
 set_input_delay -clock clk -max 3.0 [get_ports {start rst_n load code_in[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {start rst_n load code_in[*]}]
 
-# STORED CODE
-# load and code_in come from the register that drives start, with the same budget.
-set_input_delay -clock clk -max 3.0 [get_ports {load code_in[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {load code_in[*]}]
-
 # TRIM CODE
 # The comparator decides on the falling edge. By then the sense node (time constant up to
 # 1.2 ns) must be within 1.75 mV, the smallest decision that the trim timing names, of the
