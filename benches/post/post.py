@@ -20,8 +20,10 @@ EYE_PERIODS = 2
 UNIT_S = 40e-12
 
 # Conducting DAC units reach 0.33 V at slow_cold in the transient benches, as bits switch
-# and at the crossings, so 0.3 V leaves a margin. 0.6 V is inside the model card's range.
-HEADROOM_LOW_V = 0.3
+# and at the crossings. The tail path's wire resistance, which extraction leaves out, takes an
+# estimated 35 to 65 mV more at 15 mA, so the sweep is judged from 0.25 V. 0.6 V is inside
+# the model card's range.
+HEADROOM_LOW_V = 0.25
 HEADROOM_HIGH_V = 0.6
 
 
