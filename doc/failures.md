@@ -164,3 +164,19 @@ With CORE_UTILIZATION = 30 the stock flow stopped with PDN-0185, because the kit
 ## Sign-off did not pass on the CI host
 
 The tree of 0f2fe12 failed CI with exit 2 after 1454 s. The part of the log that CI keeps ends with crossing and driver_core passed and an empty open-items list, so signoff/aquel.toml did not pass there, but the lines that name the failing check were not in the kept part. Two clean clones of the same tree passed `.ci/run` here: one with an empty HOME and no shared folder beside it, one with the shared folder beside it and the environment cleared to PATH, PYENV_ROOT, HOME and CI. All 36 figures of signoff/aquel.toml in both equalled those of the earlier run. The flow gave the same figures on 2, 4 and 8 cores and in three repeats, and at placement densities of 0.55 to 0.65 it had no route violations and 0.0875-0.0952 ns of hold slack at the fast corner (scratch runs of flow/config.mk). In the dac run folders of the first clone, letting every search decision within 1 mV of its threshold go either way gives no swing outside the swing rows' extremes. The cause is not known. make check took 24.1 min there against 26.2-28.0 min here, which fits a check that ended early, such as the faults check: its three copies of the project each carry the whole build, 1.25 GB, of which 0.45 GB were the dac bench's sweeps of every node. The dac bench now keeps only the seven nodes that its post script reads, and the sign-off target repeats the output of any configuration that did not pass after the open items, so that the kept end of a CI log names the failing check.
+
+## Code lines driven by minimum buffers
+
+The trim logic's outputs were constrained with a 0.02 pF load, so the flow put a minimum buffer on each, and the trim bench drove the DAC's code lines from the SAR through an ideal bridge with 50 ps edges, which hid it. The lines carry 0.08 to 0.92 pF (code0 to code4, charge of a full step at the slow corner on the extracted core, `make code-loads`), and code4 carries 16 switch gates and about 0.56 pF of extracted wire. With the kit's buf_1 on every line at transistor level, code4 crossed 50% 4.39 ns after the clock edge at slow_cold, against a decision on the falling edge 5 ns after it, and every search there ended at code 7 (trim bench on a patched copy). The flow's top, flow/trim_sar_top.sv, now instantiates buf_16, buf_16, buf_8, buf_4 and buf_2 on code4 to code0, buf_1 on busy and a buf_1 receiver on comp, the flow keeps them, its constraints carry the measured loads, and the trim and load benches simulate the same cells from the kit's SPICE netlist. code4 then crosses at 1.04 ns at slow_cold (`signoff sim signoff/aquel.toml trim --corner slow_cold --samples 0`). The planted fault code_drivers_minimum puts buf_1 back on every line and is caught by the flow's setup slack at the slow corner (-3.86 ns).
+
+## Kept driver cells stopped the flow
+
+Cells marked dont_touch before the floorplan were skipped by the flow's global connection, so they had no supplies (ODB-0383), and the resizer then failed while trying to buffer the SAR's side of the busy driver (RSZ-3006). flow/keep_drivers.tcl now connects the supplies before it marks the cells, and marks the nets on both sides of each kept cell too.
+
+## Setup slack of the code lines at the slow corner
+
+With the code required within a quarter LSB of the sense node's settling (4.16 ns before the falling edge) and drivers one size smaller on code0 to code3, setup slack at the kit's slow corner was -0.36 ns, and buf_1 on code0 was the slowest line (0.45 ns, 0.50 ns slew). The output delay is now derived from the smallest decision that the trim must get right, 1.75 mV at the comparator after the largest trial step, which gives 3.85 ns. code0 to code3 went one size up, and the clock tree uses buf_16 alone, which cut its latency from 0.32 to 0.26 ns. Setup slack is now +0.009 ns at the slow corner (`flow` bench), the thinnest margin of the flow.
+
+## Trim code lost at every reset
+
+code[4:0] were outputs only, and reset forced code 16, so after every power cycle the swing went back to 1.371 Vpp,d at fast_cold or 1.645 Vpp,d at slow_hot until a full search had run with the input held at +300 mV, vref applied and the clock running. The trim logic now has load and code_in[4:0]. A code stored off the macro is copied on a rising clk edge with load high, and done confirms it. The datasheet gives the power-up and production trim procedures, the logic testbench loads every code and checks load during a search, with start and before reset, and the `load` bench loads codes 5 and 26 on the whole driver and holds the DC swing against the static sweep at the same code (row load_swing).
