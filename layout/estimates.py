@@ -19,6 +19,12 @@ FOLLOWER_MA = 7.2
 FOLLOWER_RETURN_MA = 15.2
 HELPER_MA = 0.8
 
+# DAC current through the tail path, and the units switched on, at codes 16 and 31
+DAC_MA = {16: 15.2, 31: 18.3}
+CODE_GROUPS = {16: ("m", "b4", "h"), 31: ("m", "b4", "b3", "b2", "b1", "b0", "h")}
+DAC_VCE_MIN = 0.332        # lowest V_CE of a conducting unit, trim bench at slow_cold
+COMPLIANCE_LOW = 0.25      # low end of the dac_compliance sweep
+
 CUT_NAMES = {"V1": "Via1", "V2": "Via2", "V3": "Via3", "V4": "Via4", "TV1": "TopVia1", "TV2": "TopVia2"}
 
 
@@ -158,24 +164,85 @@ table("Degeneration paths, emitter plate to tail plate (limit 0.2 Ω each)",
       ["device", "upper head", "upper head and emitter run", "lower head", "lower head alone", "path"], rows)
 
 
+# SHEET SOLVER
+# A metal shape is solved as a grid of squares, one node a square, with currents in mA and
+# potentials in mV.
+
+layout = db.Layout()
+layout.read(GDS)
+top = layout.top_cell()
+GDS_LAYER = {"Metal1": 8, "Via1": 19, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50, "TopMetal1": 126}
+
+
+def shapes(name, datatype=0):
+    return db.Region(top.begin_shapes_rec(layout.layer(GDS_LAYER[name], datatype)))
+
+
+def raster(region, window, step):
+    x1, y1, x2, y2 = window
+    mask = np.zeros((int((x2 - x1) / step) + 1, int((y2 - y1) / step) + 1), bool)
+    for polygon in region.merged().each():
+        for box in polygon.decompose_trapezoids() if not polygon.is_box() else [polygon]:
+            b = box.bbox().to_dtype(layout.dbu)
+            i1, i2 = int(np.ceil((b.left - x1) / step - 0.5)), int(np.floor((b.right - x1) / step - 0.5))
+            j1, j2 = int(np.ceil((b.bottom - y1) / step - 0.5)), int(np.floor((b.top - y1) / step - 0.5))
+            mask[max(i1, 0):i2 + 1, max(j1, 0):j2 + 1] = True
+    return mask
+
+
+def solve_sheet(mask, grounded, injected, sheet_ohms):
+    free = mask & ~grounded
+    conductance = 1 / sheet_ohms
+
+    def laplacian(v):
+        result = np.zeros_like(v)
+        for axis in (0, 1):
+            for shift in (1, -1):
+                neighbour = np.roll(v, shift, axis)
+                both = mask & np.roll(mask, shift, axis)
+                edge = np.zeros_like(mask)
+                if axis == 0:
+                    edge[0 if shift == 1 else -1, :] = True
+                else:
+                    edge[:, 0 if shift == 1 else -1] = True
+                both &= ~edge
+                result += np.where(both, conductance * (v - neighbour), 0.0)
+        return np.where(free, result, 0.0)
+
+    # conjugate gradients, Jacobi-preconditioned
+    degree = np.zeros(mask.shape)
+    for axis in (0, 1):
+        for shift in (1, -1):
+            degree += conductance * (mask & np.roll(mask, shift, axis))
+    degree = np.where(free, np.maximum(degree, conductance), 1.0)
+    potential = np.zeros(mask.shape)
+    residual = np.where(free, injected, 0.0)
+    z = residual / degree
+    direction = z.copy()
+    rz = np.sum(residual * z)
+    for _ in range(20000):
+        product = laplacian(direction)
+        alpha = rz / np.sum(direction * product)
+        potential += alpha * direction
+        residual -= alpha * product
+        if np.sqrt(np.sum(residual ** 2)) < 1e-10 * np.sqrt(np.sum(injected ** 2)):
+            break
+        z = residual / degree
+        rz_next = np.sum(residual * z)
+        direction = z + (rz_next / rz) * direction
+        rz = rz_next
+    return potential
+
+
 # DAC RETURN
 # The TopMetal1 mesh over the array is solved as a grid of 2 um squares, with the vss pin at
 # 0 V, every unit's current entering at its own stack and the helper's pull-down on the left.
 
 STEP = 2.0
 x1, y1, x2, y2 = GEOMETRY["mesh"]["window"]
-layout = db.Layout()
-layout.read(GDS)
-top = layout.top_cell()
-metal = db.Region(top.begin_shapes_rec(layout.layer(126, 0))) & db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
-nx, ny = int((x2 - x1) / STEP) + 1, int((y2 - y1) / STEP) + 1
-mask = np.zeros((nx, ny), bool)
-for polygon in metal.merged().each():
-    for box in polygon.decompose_trapezoids() if not polygon.is_box() else [polygon]:
-        b = box.bbox().to_dtype(layout.dbu)
-        i1, i2 = int(np.ceil((b.left - x1) / STEP - 0.5)), int(np.floor((b.right - x1) / STEP - 0.5))
-        j1, j2 = int(np.ceil((b.bottom - y1) / STEP - 0.5)), int(np.floor((b.top - y1) / STEP - 0.5))
-        mask[max(i1, 0):i2 + 1, max(j1, 0):j2 + 1] = True
+metal = shapes("TopMetal1") & db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+mask = raster(metal, (x1, y1, x2, y2), STEP)
+nx, ny = mask.shape
 
 
 def cell(x, y):
@@ -199,26 +266,8 @@ while queue:
             joined[a, b] = True
             queue.append((a, b))
 mask = joined
-free = mask.copy()
-free[pin] = False
-conductance = 1 / sheet("TopMetal1")
-
-
-def laplacian(v):
-    result = np.zeros_like(v)
-    for axis in (0, 1):
-        for shift in (1, -1):
-            neighbour = np.roll(v, shift, axis)
-            both = mask & np.roll(mask, shift, axis)
-            edge = np.zeros_like(mask)
-            if axis == 0:
-                edge[0 if shift == 1 else -1, :] = True
-            else:
-                edge[:, 0 if shift == 1 else -1] = True
-            both &= ~edge
-            result += np.where(both, conductance * (v - neighbour), 0.0)
-    return np.where(free, result, 0.0)
-
+grounded = np.zeros_like(mask)
+grounded[pin] = True
 
 injected = np.zeros((nx, ny))
 units = GEOMETRY["dac_units"]
@@ -227,29 +276,7 @@ for unit in units:
 reference = cell(*GEOMETRY["reference_tie"])
 injected[reference] += 0.2
 injected[cell(*GEOMETRY["mesh"]["helper"])] += HELPER_MA
-
-# conjugate gradients, Jacobi-preconditioned
-degree = np.zeros((nx, ny))
-for axis in (0, 1):
-    for shift in (1, -1):
-        degree += conductance * (mask & np.roll(mask, shift, axis))
-degree = np.where(free, np.maximum(degree, conductance), 1.0)
-potential = np.zeros((nx, ny))
-residual = np.where(free, injected, 0.0)
-z = residual / degree
-direction = z.copy()
-rz = np.sum(residual * z)
-for _ in range(20000):
-    product = laplacian(direction)
-    alpha = rz / np.sum(direction * product)
-    potential += alpha * direction
-    residual -= alpha * product
-    if np.sqrt(np.sum(residual ** 2)) < 1e-10 * np.sqrt(np.sum(injected ** 2)):
-        break
-    z = residual / degree
-    rz_next = np.sum(residual * z)
-    direction = z + (rz_next / rz) * direction
-    rz = rz_next
+potential = solve_sheet(mask, grounded, injected, sheet("TopMetal1"))
 
 reference_uv = potential[reference] * 1000
 groups = collections.defaultdict(list)
@@ -265,6 +292,180 @@ table("DAC return, mean vss potential of each group against the reference (limit
       ["group", "units", "mean against the reference", "spread inside the group"], rows)
 total_ma = sum(unit["ma"] for unit in units) + 0.2 + HELPER_MA
 print(f"\nreference tie at {reference_uv:.0f} µV above the vss pin, {total_ma:.2f} mA into the mesh")
+
+
+
+# LINES WITH TAPS
+# A narrow strip fed at one point, with current drawn at taps along it. Returns the drop at
+# every tap and the strip's effective series resistance for the total current.
+
+def line_drops(feed, taps, sheet_ohms, width):
+    total = sum(current for _, current in taps)
+    drops, effective = [0.0] * len(taps), 0.0
+    for side in (-1, 1):
+        ordered = sorted((k for k, (x, _) in enumerate(taps) if side * (x - feed) >= 0), key=lambda k: side * taps[k][0])
+        position, carried, drop = feed, sum(taps[k][1] for k in ordered), 0.0
+        for k in ordered:
+            resistance = sheet_ohms * abs(taps[k][0] - position) / width
+            drop += resistance * carried
+            effective += resistance * carried ** 2
+            drops[k] = drop
+            position, carried = taps[k][0], carried - taps[k][1]
+    return drops, effective / total ** 2
+
+
+# DAC TAIL PATH
+# Each unit's collector rises on Metal2 through a Via2 array to its row's 2 um Metal3 track,
+# and each track reaches the Metal4 edge bus through a Via3 array. The edge bus, the header
+# and the trunk are solved from the GDS as one Metal4 grid of 2 um squares, with the tail
+# plate taken as one node at 0 V. A row's drop is taken at its farthest conducting unit.
+
+dbu = layout.dbu
+plate_bottom = GEOMETRY["degeneration"][0]["lower"]["span"][0]
+tail_seed = db.Region(db.DBox(axis - 0.1, plate_bottom + 0.1, axis + 0.1, plate_bottom + 0.3).to_itype(dbu))
+tail_metal = shapes("Metal4").merged().interacting(tail_seed)
+tail_cuts = shapes("Via3") & tail_metal
+riser_cuts = shapes("Via2")
+tracks = [polygon for polygon in shapes("Metal3").merged().interacting(tail_cuts).each()
+          if polygon.bbox().to_dtype(dbu).top < plate_bottom]
+tracks.sort(key=lambda polygon: polygon.bbox().bottom)
+
+tail_rows = []
+for polygon in tracks:
+    track = db.Region(polygon)
+    box = polygon.bbox().to_dtype(dbu)
+    landing = (track & tail_metal).bbox().to_dtype(dbu)
+    in_track = riser_cuts & track
+    risers = []
+    for cluster in in_track.sized(int(0.3 / dbu)).merged().each():
+        risers.append({"x": cluster.bbox().to_dtype(dbu).center().x, "cuts": in_track.interacting(db.Region(cluster)).count(),
+                       "units": []})
+    tail_rows.append({"box": box, "landing": landing, "via3": (tail_cuts & track).count(),
+                      "risers": sorted(risers, key=lambda riser: riser["x"])})
+
+# A unit's riser is the nearest one left of its vss stack, on the first track above the stack.
+for unit in GEOMETRY["dac_units"]:
+    row = min((row for row in tail_rows if row["box"].bottom > unit["y"]), key=lambda row: row["box"].bottom)
+    riser = max((riser for riser in row["risers"] if riser["x"] < unit["x"]), key=lambda riser: riser["x"])
+    riser["units"].append(unit)
+assert all(len(riser["units"]) == 1 for row in tail_rows for riser in row["risers"])
+
+window = tail_metal.bbox().to_dtype(dbu)
+window = (window.left, window.bottom, window.right, window.top)
+bus_mask = raster(tail_metal, window, STEP)
+centre_y = window[1] + STEP * (np.arange(bus_mask.shape[1]) + 0.5)
+plate = bus_mask & (centre_y >= plate_bottom)[None, :]
+landings = []
+for row in tail_rows:
+    landing = row["landing"]
+    cells = raster(db.Region(landing.to_itype(dbu)), window, STEP) & bus_mask
+    landings.append(cells / cells.sum())
+
+# bus resistance matrix, landing to landing, one solve a row
+transfer = np.zeros((len(tail_rows), len(tail_rows)))
+for i, source in enumerate(landings):
+    field = solve_sheet(bus_mask, plate, source, sheet("Metal4"))
+    transfer[:, i] = [np.sum(field * landing) for landing in landings]
+
+drops = {}
+for code, groups_on in CODE_GROUPS.items():
+    share = DAC_MA[code] / sum(unit["ma"] for unit in GEOMETRY["dac_units"] if unit["group"] in groups_on)
+    row_ma = []
+    for row in tail_rows:
+        taps = [(riser["x"], share * sum(unit["ma"] for unit in riser["units"] if unit["group"] in groups_on))
+                for riser in row["risers"]]
+        along, _ = line_drops(row["landing"].left, taps, sheet("Metal3"), row["box"].height())
+        row["worst", code] = max(drop + current * TECH["Via2"]["cut"] / riser["cuts"]
+                                 for drop, (_, current), riser in zip(along, taps, row["risers"]) if current > 0)
+        row_ma.append(sum(current for _, current in taps))
+    bus_mv = transfer @ np.array(row_ma)
+    for row, current, bus in zip(tail_rows, row_ma, bus_mv):
+        row["worst", code] += current * TECH["Via3"]["cut"] / row["via3"] + bus
+        row["ma", code] = current
+    drops[code] = max(row["worst", code] for row in tail_rows)
+
+rows = []
+for k, row in enumerate(tail_rows):
+    track_ohms = sheet("Metal3") * (row["landing"].left - row["risers"][0]["x"]) / row["box"].height()
+    rows.append([k + 1, len(row["risers"]), f"{row['ma', 31]:.2f} mA", ohms(track_ohms),
+                 ohms(TECH["Via3"]["cut"] / row["via3"]), ohms(transfer[k, k]),
+                 f"{row['worst', 16]:.1f} mV", f"{row['worst', 31]:.1f} mV"])
+table("DAC tail path, collector track to tail plate",
+      ["row", "units", "current at code 31", "track, farthest unit to the bus", "Via3 array", "edge bus to tail plate, row alone",
+       "drop at code 16", "drop at code 31"], rows)
+print(f"\nVia2 under each riser {tail_rows[0]['risers'][0]['cuts']} cuts, Via3 under each landing {tail_rows[0]['via3']} cuts")
+for code in CODE_GROUPS:
+    vce = DAC_VCE_MIN - drops[code] / 1000
+    verdict = "above" if vce > COMPLIANCE_LOW else "below"
+    print(f"code {code}: {DAC_MA[code]:.1f} mA, worst drop {drops[code]:.1f} mV, DAC V_CE at slow_cold "
+          f"{DAC_VCE_MIN:.3f} V - {drops[code] / 1000:.3f} V = {vce:.3f} V, {verdict} {COMPLIANCE_LOW:.2f} V")
+
+
+# BASE BARS
+# The output pair's bases and the followers' bases each hang on a 0.24 um Metal1 bar along
+# the base rails of their devices. The pair's bar is fed through a row of Via1 from the
+# follower emitters and the followers' bar from the input pin, and every emitter draws an
+# equal share of the base current at its own base contact.
+
+def emitters(instance):
+    cell = layout.cell(instance.cell_index)
+    return sorted((instance.dcplx_trans * shape.dbbox()).center().x for shape in cell.shapes(layout.layer(33, 0)).each())
+
+
+def base_rail(instance):
+    cell = layout.cell(instance.cell_index)
+    return instance.dcplx_trans * min((shape.dbbox() for shape in cell.shapes(layout.layer(GDS_LAYER["Metal1"], 0)).each()),
+                                      key=lambda box: box.bottom)
+
+
+transistors = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name.startswith("npn13G2")]
+# the pair sits straight above its degeneration resistors
+row_y = min(instance.dcplx_trans.disp.y for instance in transistors for device in GEOMETRY["degeneration"]
+            if base_rail(instance).left < device["x"] < base_rail(instance).right
+            and instance.dcplx_trans.disp.y > device["upper"]["span"][1])
+row_devices = [instance for instance in transistors if abs(instance.dcplx_trans.disp.y - row_y) < 1e-6]
+rail = base_rail(row_devices[0])
+band = db.Region(db.DBox(window[0] - 1000, rail.bottom, window[2] + 1000, rail.top).to_itype(dbu))
+top_cuts = db.Region(top.shapes(layout.layer(GDS_LAYER["Via1"], 0)))
+pins = [text for text in top.shapes(layout.layer(GDS_LAYER["Metal1"], 25)).each() if text.is_text()]
+
+bars = []
+for polygon in (shapes("Metal1") & band).merged().each():
+    box = polygon.bbox().to_dtype(dbu)
+    on_bar = [instance for instance in row_devices if box.contains(base_rail(instance).center())]
+    if not on_bar:
+        continue
+    rails = db.Region()
+    for instance in on_bar:
+        rails.insert(base_rail(instance).to_itype(dbu))
+    feed_cuts = (top_cuts & db.Region(polygon)).not_interacting(rails)
+    if feed_cuts.count():
+        feed = feed_cuts.bbox().to_dtype(dbu).center().x
+        feed_ohms = TECH["Via1"]["cut"] / feed_cuts.count()
+        feed_text = f"{feed_cuts.count()} Via1"
+    else:
+        pin = next(text for text in pins if box.contains(text.dtext.position()))
+        feed, feed_ohms, feed_text = pin.dtext.position().x, 0.0, f"pin {pin.dtext.string}"
+    taps = [(x, 1.0) for instance in on_bar for x in emitters(instance)]
+    tap_drops, effective = line_drops(feed, taps, sheet("Metal1"), box.height())
+    device_ohms = []
+    for instance in sorted(on_bar, key=lambda instance: abs(emitters(instance)[0] - feed)):
+        members = [k for k, (x, _) in enumerate(taps) if x in emitters(instance)]
+        device_ohms.append(np.mean([tap_drops[k] for k in members]) / len(taps))
+    if feed_ohms:
+        name = "output pair, " + ("bn" if box.center().x > axis else "bp")
+    else:
+        name = "followers, " + feed_text.split()[-1]
+    bars.append({"name": name, "x": box.center().x, "length": box.width(), "width": box.height(),
+                 "feed": feed_text, "feed_ohms": feed_ohms, "near": device_ohms[0], "far": device_ohms[-1],
+                 "effective": effective + feed_ohms})
+
+rows = []
+for bar in sorted(bars, key=lambda bar: bar["x"]):
+    rows.append([bar["name"], f"{bar['length']:.2f} µm", ohms(sheet("Metal1") * bar["length"] / bar["width"]),
+                 f"{bar['feed']}, {ohms(bar['feed_ohms'])}" if bar["feed_ohms"] else bar["feed"], ohms(bar["near"]), ohms(bar["far"]), ohms(bar["effective"])])
+table(f"Base bars, Metal1 {bars[0]['width']:.2f} µm (bar drop at each device for the bar's whole current)",
+      ["bar", "length", "end to end", "feed", "nearer device", "farther device", "series at the bases, with the feed"], rows)
 
 
 # CURRENT DENSITY
