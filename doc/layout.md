@@ -105,7 +105,7 @@ The bias line and the tail still carry most of their capacitance to vss, through
 
 ## Wire resistance
 
-Extraction is capacitance only, so the high-current paths are estimated from the script's geometry by `make layout-estimates` (layout/estimates.py). It takes every sheet resistance, cut resistance and current limit from the kit's tech LEF, the high values: 0.135 Ω/sq on Metal1, 0.103 Ω/sq on Metal2 to Metal5, 0.021 Ω/sq on TopMetal1, 0.0145 Ω/sq on TopMetal2, 20 Ω a cut for Via1 to Via4, 4 Ω for TopVia1 and 2.2 Ω for TopVia2. Every figure in this section comes from that command on the layout of this note.
+Extraction is capacitance only, so the high-current paths are estimated from the script's geometry by `make layout-estimates` (layout/estimates.py). It takes every sheet resistance, cut resistance and current limit from the kit's tech LEF, the high values: 0.135 Ω/sq on Metal1, 0.103 Ω/sq on Metal2 to Metal5, 0.021 Ω/sq on TopMetal1, 0.0145 Ω/sq on TopMetal2, 20 Ω a cut for Via1 to Via4, 4 Ω for TopVia1 and 2.2 Ω for TopVia2. Every figure in this section comes from that command on the layout of this note, except the step responses of the base bars, whose runs are named with them.
 
 ### Back-termination paths
 
@@ -149,6 +149,38 @@ Each unit returns through an identical via stack to the TopMetal1 mesh, so only 
 | half unit | 1 | −225 µV | 0 |
 
 Every group is within 0.5 mV of the reference, which sits 2.39 mV above the vss pin. The spread inside a group is up to 1.2 mV, and it averages out over each group's units.
+
+### DAC tail path
+
+The DAC units sink the tail current through their own collectors, so every ohm between the tail plate and a unit lowers that unit's V_CE by its share of the drop. Each collector rises on a 2 µm Metal2 riser through 16 Via2 to its row's 2 µm Metal3 tail track. The track runs from the row's first unit to the edge bus and lands on it through 84 Via3. The edge bus, the header and the trunk are solved from the GDS as one Metal4 grid of 2 µm squares, with the tail plate taken as one node. Each track is solved as a line fed from the bus, with every conducting unit's current drawn at its riser. The DAC current is 15.2 mA at code 16 and 18.3 mA at code 31, shared over the conducting units in proportion to their size.
+
+| row | units | current at code 31 | track, farthest unit to the bus | Via3 array | edge bus to tail plate, row alone | drop at code 16 | drop at code 31 |
+|---|---|---|---|---|---|---|---|
+| 1 | 9 | 1.82 mA | 15.97 Ω | 0.24 Ω | 4.53 Ω | 70.7 mV | 82.9 mV |
+| 2 | 10 | 2.02 mA | 15.97 Ω | 0.24 Ω | 4.31 Ω | 68.2 mV | 83.4 mV |
+| 3 | 9 | 1.82 mA | 15.97 Ω | 0.24 Ω | 4.08 Ω | 67.0 mV | 81.6 mV |
+| 4 | 10 | 2.02 mA | 15.97 Ω | 0.24 Ω | 3.85 Ω | 66.2 mV | 81.2 mV |
+| 5 | 8 | 1.62 mA | 15.97 Ω | 0.24 Ω | 3.63 Ω | 62.7 mV | 75.6 mV |
+| 6 | 7 | 1.42 mA | 14.48 Ω | 0.24 Ω | 3.40 Ω | 59.2 mV | 70.2 mV |
+| 7 | 10 | 1.92 mA | 15.97 Ω | 0.24 Ω | 3.17 Ω | 63.1 mV | 74.1 mV |
+| 8 | 9 | 1.82 mA | 15.97 Ω | 0.24 Ω | 2.95 Ω | 56.3 mV | 69.1 mV |
+| 9 | 10 | 2.02 mA | 15.97 Ω | 0.24 Ω | 2.72 Ω | 56.8 mV | 68.8 mV |
+| 10 | 9 | 1.82 mA | 15.97 Ω | 0.24 Ω | 2.49 Ω | 51.6 mV | 62.1 mV |
+
+Rows are numbered as in the placement table. The drop is taken at the farthest conducting unit of the row, with every row's current on the bus at once. The whole DAC current crosses the header and the trunk, and the current in the bus grows row by row below them, so the lowest rows drop the most. The track adds its own part, because each row's current runs along up to 16 Ω of Metal3.
+
+The lowest V_CE of a conducting unit is 0.332 V at slow_cold in the `trim` bench, (Design failures, Lowest DAC V_CE taken over floating units). The extracted core carries no wire resistance, so that figure has none of the drop in it. Less the worst drop, the estimate is 0.261 V at code 16 and 0.249 V at code 31. The code 16 figure stays above the 0.25 V where the `dac_compliance` row starts to judge a unit's current, and the code 31 figure falls just below it. The 0.332 V was taken over the whole trim search, not at code 31, so pairing it with the code 31 drop is the pessimistic reading. Wider tail tracks, or tracks fed from both ends, would lower the track's part.
+
+### Base bars
+
+The output pair's bases and the followers' bases each hang on a 0.24 µm Metal1 bar along the base rails of their devices. The pair's bar is fed at its outer end from the follower emitters through 3 Via1, and the followers' bar from the core's pp or pn pin at its outer end. Every emitter draws an equal share of the base current at its own base contact, so the series resistance that the bar adds is the mean drop over the emitters for the bar's whole current. The two sides are mirror images.
+
+| bar | length | end to end | feed | nearer device | farther device | series at the bases, with the feed |
+|---|---|---|---|---|---|---|
+| output pair, bp and bn | 49.47 µm | 27.83 Ω | 3 Via1, 6.67 Ω | 7.57 Ω | 14.41 Ω | 17.66 Ω |
+| followers, pp and pn | 24.98 µm | 14.05 Ω | pin | 3.88 Ω | 7.61 Ω | 5.74 Ω |
+
+The 17.7 Ω at the pair's bases sits inside the resonant loop of the follower's inductive output and the pair's input capacitance, so it damps the ringing and slows the path. We put both figures into a scratch copy of the `level_shift_step` deck at fast_cold as lumped resistors in series with each base, and probed the pair's bases behind them. The large-step overshoot went from 2.02% to 1.83% and the impedance peak from 5.37 dB to 0.99 dB, while the bandwidth from the source to the pair's bases fell from 59.6 GHz to 45.4 GHz and the 10-90% rise from 11.3 ps to 13.2 ps. With 50 pH added in series with each pair base, the overshoot was 14.5% without the bars and 7.0% with them. The baseline comes from `signoff sim signoff/aquel.toml level_shift_step --corner fast_cold --samples 0`. The lumped resistors leave the bars' own capacitance on the feed side, and the effect on the whole driver's bandwidth was not simulated.
 
 ### Current density
 
