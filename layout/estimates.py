@@ -425,7 +425,7 @@ row_y = min(instance.dcplx_trans.disp.y for instance in transistors for device i
             and instance.dcplx_trans.disp.y > device["upper"]["span"][1])
 row_devices = [instance for instance in transistors if abs(instance.dcplx_trans.disp.y - row_y) < 1e-6]
 rail = base_rail(row_devices[0])
-band = db.Region(db.DBox(window[0] - 1000, rail.bottom, window[2] + 1000, rail.top).to_itype(dbu))
+band = db.Region(db.DBox(top.dbbox().left, rail.bottom, top.dbbox().right, rail.top).to_itype(dbu))
 top_cuts = db.Region(top.shapes(layout.layer(GDS_LAYER["Via1"], 0)))
 pins = [text for text in top.shapes(layout.layer(GDS_LAYER["Metal1"], 25)).each() if text.is_text()]
 
