@@ -20,10 +20,10 @@ EYE_PERIODS = 2
 UNIT_S = 40e-12
 
 # Conducting DAC units reach 0.33 V at slow_cold in the transient benches, as bits switch
-# and at the crossings. The tail path's wire resistance, which extraction leaves out, takes an
-# estimated 35 to 65 mV more at 15 mA, so the sweep is judged from 0.25 V. 0.6 V is inside
-# the model card's range.
-HEADROOM_LOW_V = 0.25
+# and at the crossings. The tail path's wire resistance, which extraction leaves out, takes up
+# to 83 mV more at code 31 (make layout-estimates), so the sweep is judged from 0.22 V. 0.6 V
+# is inside the model card's range.
+HEADROOM_LOW_V = 0.22
 HEADROOM_HIGH_V = 0.6
 
 

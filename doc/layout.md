@@ -169,7 +169,7 @@ The DAC units sink the tail current through their own collectors, so every ohm b
 
 Rows are numbered as in the placement table. The drop is taken at the farthest conducting unit of the row, with every row's current on the bus at once. The whole DAC current crosses the header and the trunk, and the current in the bus grows row by row below them, so the lowest rows drop the most. The track adds its own part, because each row's current runs along up to 16 Ω of Metal3.
 
-The lowest V_CE of a conducting unit is 0.332 V at slow_cold in the `trim` bench (see the failure log, Lowest DAC V_CE taken over floating units). The extracted core carries no wire resistance, so that figure has none of the drop in it. Less the worst drop, the estimate is 0.261 V at code 16 and 0.249 V at code 31. The code 16 figure stays above the 0.25 V where the `dac_compliance` row starts to judge a unit's current, and the code 31 figure falls just below it. The 0.332 V was taken over the whole trim search, not at code 31, so pairing it with the code 31 drop is the pessimistic reading. Wider tail tracks, or tracks fed from both ends, would lower the track's part.
+The lowest V_CE of a conducting unit is 0.332 V at slow_cold in the `trim` bench (see the failure log, Lowest DAC V_CE taken over floating units). The extracted core carries no wire resistance, so that figure has none of the drop in it. Less the worst drop, the estimate is 0.261 V at code 16 and 0.249 V at code 31. Both stay above the 0.22 V where the `dac_compliance` row starts to judge a unit's current. The 0.332 V was taken over the whole trim search, not at code 31, so pairing it with the code 31 drop is the pessimistic reading. Wider tail tracks, or tracks fed from both ends, would lower the track's part.
 
 ### Base bars
 
