@@ -5,6 +5,7 @@ comparator memory through the sense divider at the trim clock
 .csparam vlogic = {vdd_logic}
 
 * SUPPLIES
+vvcc vcc 0 {vdd}
 vvdd vdd 0 {vdd_logic}
 vvss vss 0 0
 
@@ -28,7 +29,7 @@ rclk clk_src clk 50
 
 * TRIM LOOP
 xsense outp outn vref busy sp sn vdd vss sense_divider
-xcomp sp sn clk comp vdd vss comparator
+xcomp sp sn clk comp vcc vdd vss comparator
 cwsp sp vss 4f
 cwsn sn vss 4f
 cwcomp comp vss 5f

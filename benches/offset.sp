@@ -4,6 +4,7 @@ comparator offset at the trim common mode
 .param rsrc=3.5k csrc=100f
 
 * SUPPLIES
+vvcc vcc 0 {vdd}
 vvdd vdd 0 {vdd_logic}
 vvss vss 0 0
 
@@ -22,13 +23,13 @@ csn sn 0 {csrc}
 vclk clksrc 0 pulse({vdd_logic} 0 4.975n 50p 50p 4.95n 10n)
 rclk clksrc clk 100
 
-xdut sp sn clk comp vdd vss comparator
+xdut sp sn clk comp vcc vdd vss comparator
 ccomp comp 0 10f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save comp sp sn xdut.om xdut.op
+save comp sp sn xdut.om xdut.op xdut.top xdut.ap xdut.an
 
 * SEARCH
 * Two decisions a run, and the second one is read, so the latch state left by the operating
@@ -65,10 +66,12 @@ while runs lt 24
   tran 20p 19n
   let decision = v(comp)[length(v(comp)) - 1]
   set dec = "$&decision"
-  let peak = vecmax(v(sp))
-  let peakn = vecmax(v(sn))
-  if peakn gt peak
-    let peak = peakn
+  let peak = 0
+  foreach node sp sn xdut.top xdut.ap xdut.an
+    let highest = vecmax(v($node))
+    if highest gt peak
+      let peak = highest
+    end
   end
   set peaks = "$&peak"
   linearize v(xdut.om) v(xdut.op)

@@ -7,7 +7,7 @@ xcore pp pn outp outn ibias code4 code3 code2 code1 code0 vcc vdd vss driver_cor
 
 * TRIM LOOP
 xsense outp outn vref busy sp sn vdd vss sense_divider
-xcomp sp sn clk comp vdd vss comparator
+xcomp sp sn clk comp vcc vdd vss comparator
 
 * WIRE LOADS
 * Estimated from the floorplan for the runs to the pads and to the trim loop. Nets
