@@ -171,7 +171,74 @@ in ``signoff/pending``.
        card's 0.4 V floor.
      - minor
      - The DAC figure now counts conducting units only. It stays near 0.33 V, and a
-       unit's current moves about 0.2% between 0.3 V and 0.6 V. The input pair
+       unit's current moved about 0.2% between 0.3 V and 0.6 V. The input pair
        gained about 0.05 V from the larger cascodes and sits at 0.46-0.47 V at the
        hot corners.
      - Row ``dac_compliance``; ``dac_vce_min_v`` printed by every transient bench.
+   * - Each code line carries 0.08 to 0.92 pF of switch gates and extracted wire,
+       but the flow drove it with a minimum buffer against a 0.02 pF constraint
+       (-2.76 ns of setup slack at the slow corner with the real load), and the
+       trim bench's ideal 50 ps bridge hid it. With the kit's buffer at transistor
+       level, code4 crossed 50% 3.8 ns after the clock edge at slow_cold, so a
+       trial of code 8 was judged as code 24.
+     - serious
+     - The flow's top instantiates kit buffers sized for each line at the slow
+       corner (buf_16 on code4 and code3 down to buf_2 on code0, buf_1 on busy,
+       a buf_1 receiver on comp) and keeps them, its constraints carry the loads
+       that ``make code-loads`` measures on the extracted core, and the trim and
+       load benches simulate the same cells at transistor level.
+     - Rows ``flow_setup_slow`` to ``flow_hold_fast``, ``flow_driver_cells``,
+       ``flow_max_slew`` and ``flow_max_capacitance``; planted fault
+       ``code_drivers_minimum``; the trim rows with ``code_delay_ns`` printed.
+   * - MEMORY_ROW
+   * - SUPPLY_ROW
+   * - code[4:0] were outputs only and reset forced code 16, so every power cycle
+       lost the trim (1.371 Vpp,d at fast_cold, 1.645 at slow_hot) until a search
+       ran with the input held at +300 mV, vref applied and the clock running.
+     - serious
+     - A load mode: code_in[4:0] copied on a rising clk edge with load high outside
+       a search, done high after it, start taking precedence and a load during a
+       search ignored. The datasheet gives the power-up and production trim
+       procedures.
+     - Rows ``logic_bench`` (every code loaded, load during a search, with start,
+       after a search and before reset) and ``logic_reset``; row ``load_swing``
+       of the ``load`` bench, which loads codes 5 and 26 on the whole driver.
+   * - Extraction leaves out wire resistance. The tail path was estimated to drop
+       35 to 65 mV, below the 0.3 V floor of the ``dac_compliance`` sweep, and the
+       0.24 um Metal1 base bars were not estimated at all.
+     - minor
+     - Both are estimated from the layout's geometry: the tail path drops up to
+       83 mV at code 31, which leaves 0.25 V on the DAC at slow_cold, and the
+       pair's bars add about 18 ohm at its bases, which damps the follower ringing
+       and lowers the bandwidth at the bases from 60 to 45 GHz in a step deck at
+       fast_cold. The compliance sweep is judged from 0.22 V. The bars' effect on
+       the whole driver's bandwidth is not simulated and stays open.
+     - ``make layout-estimates`` and the layout note; row ``dac_compliance``.
+   * - At the crossed corner passives_fast_hot_low five mismatch samples reach
+       code 31 at +3 sigma offset, so the DAC's range is spent there.
+     - minor
+     - None in this change. A wider DAC range changes the drawn array and is left
+       for a later layout pass.
+     - Rows ``swing_low_crossed`` and ``swing_high_crossed`` (met, 0.2 mV of
+       margin in the last run before this change).
+   * - The extraction merges the eight reference units and each follower pair into
+       single devices, so the mismatch runs on the extracted core draw one
+       mismatch value where silicon has several instances.
+     - minor
+     - None. The extraction merges parallel devices, and the schematic draws each
+       instance separately, but only the extracted core runs in CI.
+     - Not covered in CI.
+   * - The pre-amplifier pair runs at 95.5% of its current rating, and lv MOS
+       terminals reach 1.52 V of 1.6 V.
+     - minor
+     - None needed inside the limits. Both are printed and held by rows.
+     - Rows ``ic_rating_trim`` to ``ic_rating_power``; ``mos_vmax_v`` printed by
+       every transient bench.
+   * - The datasheet did not give the ibias pin's voltage (1.16 to 1.43 V, above
+       vdd at four corners), that the input is AC-coupled (pin common mode 2.13
+       to 2.36 V), the return losses, or that DRC left out the density and
+       antenna rules.
+     - minor
+     - The datasheet gives the ibias pin voltage from the ``ac`` bench, the input
+       coupling, the DRC scope, and states that return losses are not simulated.
+     - ``ibias_pin_v`` and ``pin_cm_v`` printed by the ``ac`` bench.
