@@ -190,8 +190,32 @@ in ``signoff/pending``.
      - Rows ``flow_setup_slow`` to ``flow_hold_fast``, ``flow_driver_cells``,
        ``flow_max_slew`` and ``flow_max_capacitance``; planted fault
        ``code_drivers_minimum``; the trim rows with ``code_delay_ns`` printed.
-   * - MEMORY_ROW
-   * - SUPPLY_ROW
+   * - The comparator remembers its last decision: in the trim at slow_cold the
+       preamplifier still carried +2.1 mV of the previous evaluation at the falling
+       edge, so a -3.2 mV sense difference was decided the wrong way and the search
+       at vref - 18 mV ended at code 7 (1.4457 Vpp,d) instead of 8. The offset bench
+       repeats identical inputs and the dac bench emulates the search at DC, so
+       neither could see it.
+     - serious
+     - The latch's reset lifts the preamplifier outputs by about 0.4 V, and they
+       then recover too slowly to follow a new trial. A PMOS shorts them for 2.2
+       to 2.8 ns after each rising clk edge (an RC-delayed clock into a NAND), and
+       the new trial builds from zero in the rest of the reset half-period.
+     - Row ``comparator_memory`` of the ``comparator_memory`` bench (trip point
+       after a decision on either side, 3 mV and 45 mV steps, through the sense
+       divider at the trim clock) at every corner of both configurations; the trim
+       rows.
+   * - With fast devices at 85 C, vcc 2.625 V and vdd 1.14 V, the comparator's
+       offset sigma was 12.66 mV over 30 samples, because its preamplifier pair,
+       whose inputs follow vcc/2 and whose loads hung from vdd, sat at V_DS = 23 mV.
+       Every corner moved vcc and vdd together.
+     - serious
+     - The preamplifier loads return to a node at 0.58 of vcc, an rppd divider
+       with a MIM capacitor, so the pair's V_DS follows its input common mode and
+       not vdd. The node stays under 1.6 V with vdd absent.
+     - signoff/supplies.toml: four corners with vcc and vdd at opposite ends of
+       their ranges, rows ``comparator_offset`` (30 samples), ``swing_low``,
+       ``swing_high``, ``function``, ``vce_trim`` and ``comparator_memory``.
    * - code[4:0] were outputs only and reset forced code 16, so every power cycle
        lost the trim (1.371 Vpp,d at fast_cold, 1.645 at slow_hot) until a search
        ran with the input held at +300 mV, vref applied and the clock running.

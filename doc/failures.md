@@ -180,3 +180,15 @@ With the code required within a quarter LSB of the sense node's settling (4.16 n
 ## Trim code lost at every reset
 
 code[4:0] were outputs only, and reset forced code 16, so after every power cycle the swing went back to 1.371 Vpp,d at fast_cold or 1.645 Vpp,d at slow_hot until a full search had run with the input held at +300 mV, vref applied and the clock running. The trim logic now has load and code_in[4:0]. A code stored off the macro is copied on a rising clk edge with load high, and done confirms it. The datasheet gives the power-up and production trim procedures, the logic testbench loads every code and checks load during a search, with start and before reset, and the `load` bench loads codes 5 and 26 on the whole driver and holds the DC swing against the static sweep at the same code (row load_swing).
+
+## Comparator offset with vcc high and vdd low
+
+With ff devices at 85 C, vcc at 2.625 V and vdd at 1.14 V, the offset sigma was 12.66 mV over 30 samples (`signoff sim signoff/supplies.toml offset --corner vcc_high_vdd_low_hot --samples 30`), because the preamplifier pair's inputs follow vcc/2 while its loads hung from vdd, and it sat at V_DS = 23 mV. The loads now return to a node at 0.58 of vcc from an rppd divider, so the pair's headroom no longer depends on vdd. The same run gives 2.83 mV.
+
+## Comparator memory
+
+The trip point moved with the side of the previous decision by 1.2 to 4.1 mV over the nine corners of both configurations (`comparator_memory` bench, the larger of a 3 mV and a 45 mV step), and it grew in proportion to the step, so the preamplifier was still settling rather than storing a decision. The latch's reset kicks the preamplifier outputs up by about 0.4 V, and the pair cannot follow a new trial until they come back. Returning the loads to the vcc divider with smaller capacitors alone brought tt from 2.54 to 1.74 mV and put ap at 1.66 V, over the 1.6 V limit of the lv MOS. A PMOS now shorts the two outputs for 2.2 to 2.8 ns after each rising clk edge. Its first window of 1.5 ns left 0.55 mV at tt and 0.63 mV at slow_cold, and 2.5 ns still left 0.51 mV at vcc_low_vdd_high_cold. The final window gives 0.23 to 0.45 mV over the nine corners. The highest lv terminal of the comparator is 1.586 V (an and ap at fast_cold, `offset` bench).
+
+## Offset search creeping at the split-supply corner
+
+The first secant search of the offset bench took the preamplifier's output difference too late, when it had already saturated, and some samples took 11 runs. Sampled at fixed instants instead, the search then crept forward one cell a run at vcc_high_vdd_low_hot, and with a cap of 16 runs two samples printed no offset. Same-side decisions now double the step, bisection takes over when the secant misbehaves, and the cap is 24 runs. The worst sample there takes 11 runs, and the average over the 30 samples at tt is 5.2 against 12 before, with every sample's offset the same to the printed digit (`signoff sim signoff/aquel.toml offset --corner tt --samples 30`, before and after, on the earlier comparator).
