@@ -19,16 +19,20 @@ stimulus:
 	$(PYTHON) benches/post/prbs.py --start 1e-9 > benches/lib/prbs7_25g.inc
 
 # Drawn core from the kit's PCells, then its picture for the layout note.
+# The kit's PCell library writes and deletes a fixed file in the temporary folder, so two
+# layouts built at once (the planted faults' copies) each get a folder of their own.
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_RUN = scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT_ENV) klayout -zz -r $(1); \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 layout: build/gds/driver_core.gds
 
 build/gds/driver_core.gds: layout/driver_core.py circuit/level_shift.spice circuit/output_stage.spice circuit/cascode_bias.spice circuit/tail_dac.spice
 	mkdir -p build/gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/driver_core.py
+	$(call KLAYOUT_RUN,layout/driver_core.py)
 
 layout-png: build/gds/driver_core.gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/driver_core_png.py
+	$(call KLAYOUT_RUN,layout/driver_core_png.py)
 
 # Wire resistance, DAC return and current density of the drawn core, from its geometry.
 layout-estimates: build/gds/driver_core.gds

@@ -3,7 +3,7 @@ AQUEL dac: the trim search at DC at vref and vref +-18 mV, and the swing at the 
 .include benches/lib/supplies.inc
 .include benches/lib/codes.inc
 
-* One source sets the input, so that a sweep carries it from one polarity to the other.
+* One source sets both halves of the input.
 vstimp stimp mid dc 0
 estimn stimn mid stimp mid -1
 
@@ -52,12 +52,17 @@ let highest = vecmax(settled)
 echo "settled codes $&settled"
 
 * SWING AT THE SETTLED CODES
-* V_od at +300 mV and at -300 mV on the pins, the sense divider in run mode. The input is
-* swept through zero, because an operating point found afresh at -300 mV once lost the
-* pre-amplifier's off device in a mismatch sample at a crossed corner.
+* V_od at +300 mV and at -300 mV on the pins, the sense divider in run mode. The -300 mV
+* sweep runs down from code 31, because an operating point found afresh at -300 mV on a low
+* code once lost the pre-amplifier's off device in a mismatch sample at a crossed corner, and
+* a sweep of the input through zero stalled in mismatch samples at the hot corners.
 alter vbusy dc = 0
 alter vref dc = 0.755
-dc vcode $&lowest $&highest 1 vstimp 0.3 -0.3 -0.3
-write dac_swing.raw
+alter vstimp dc = 0.3
+dc vcode $&lowest $&highest 1
+write dac_swing_plus.raw
+alter vstimp dc = -0.3
+dc vcode 31 $&lowest -1
+write dac_swing_minus.raw
 .endc
 .end

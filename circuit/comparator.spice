@@ -8,10 +8,10 @@ xck1p ckb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u 
 * The inputs sit at vcc/2, above vdd. A latch stacked on an NMOS pair at that level starts with the
 * pair in triode and amplifies its own offset, so a resistively loaded pair comes first. It also
 * keeps the latch's kickback off sp and sn.
-* The loads return to top, a divider at 0.58 of vcc, so the pair's V_DS follows its input common
+* The loads return to top, a divider at 0.56 of vcc, so the pair's V_DS follows its input common
 * mode and not vdd, which moves on its own. top stays under 1.6 V with vdd absent.
-xrd1 vcc top vss rppd w=2u l=15.9u b=0  ; 2.07k
-xrd2 top vss vss rppd w=2u l=22u b=0  ; 2.86k
+xrd1 vcc top vss rppd w=2u l=16.7u b=0  ; 2.17k
+xrd2 top vss vss rppd w=2u l=21.2u b=0  ; 2.76k
 xctop top vss cap_cmim w=20u l=20u
 xpa an sp ptail vss sg13_lv_nmos w=80u l=0.25u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  ; 20 um2 for matching, wide for gm
 xpb ap sn ptail vss sg13_lv_nmos w=80u l=0.25u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  ; 20 um2 for matching, wide for gm
@@ -24,19 +24,21 @@ xcap ap vss cap_cmim w=6u l=6u
 * EQUALISER
 * The latch's reset kicks an and ap up by about 0.4 V and the preamplifier cannot follow a new
 * trial until they return, so the last trial would still be on them at the next decision.
-* an and ap are shorted for 2.2 ns (tt) to 2.8 ns (slow_cold) after the rising clk edge, and
+* an and ap are shorted for about 3 ns after the rising clk edge, and
 * the new trial builds from zero in the rest of the reset half-period.
 xdr ckb dly vss rppd w=0.5u l=29u b=0  ; 15k
-xdc dly vss cap_cmim w=15u l=15u  ; sets the length of the short with xdr
+xdc dly vss cap_cmim w=17u l=17u  ; sets the length of the short with xdr
 xd1n dlb dly vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd1p dlb dly vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd2n dlc dlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd2p dlc dlb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xe1n eqg clk ne vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; low while clk is high and dlc not yet fallen
 xe2n ne dlc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xe1p eqg clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xe2p eqg dlc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xeq an eqg ap top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; well on top
+* The NAND's pull-ups return to top, not vdd, because an and ap sit above vdd and a gate at vdd
+* would leave the equaliser conducting through every evaluation.
+xe1p eqg clk top top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xe2p eqg dlc top top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xeq an eqg ap top sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; well on top
 
 * STRONGARM
 xtail tail ckb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; low overdrive, so the pair integrates with gain

@@ -178,22 +178,20 @@ def test_steps_find_the_worst_step():
         search.steps([1.0])
 
 
-def test_swing_at_takes_plus_less_minus_of_its_code():
-    codes = np.array([15, 16, 17] * 3)
-    vod = np.array([0.70, 0.75, 0.80, 0.0, 0.0, 0.0, -0.69, -0.74, -0.79])
-    assert search.swing_at(codes, vod, 16) == pytest.approx(1.49)
-    assert search.swing_at(codes, vod, 17) == pytest.approx(1.59)
+def test_vod_at_reads_its_code_in_either_direction():
+    codes = np.array([31.0, 30.0, 29.0, 28.0])
+    plot = {"v(code)": codes, "v(outp)": 2.5 - 0.01 * codes, "v(outn)": 1.7 + 0.02 * codes}
+    assert search.vod_at(plot, 29) == pytest.approx(0.8 - 0.03 * 29)
+    assert search.vod_at(plot, 31) == pytest.approx(0.8 - 0.03 * 31)
+    assert search.vod_at(plot, 28) < search.vod_at(plot, 31) + 0.1
 
 
-def test_swing_at_rejects_missing_code_or_garbled_sweep():
-    codes = np.array([15, 16] * 3)
-    vod = np.zeros(6)
+def test_vod_at_rejects_missing_or_repeated_code():
+    plot = {"v(code)": np.array([15.0, 16.0, 16.0]), "v(outp)": np.zeros(3), "v(outn)": np.zeros(3)}
     with pytest.raises(ValueError):
-        search.swing_at(codes, vod, 17)
+        search.vod_at(plot, 17)
     with pytest.raises(ValueError):
-        search.swing_at(codes, vod[:-1], 15)
-    with pytest.raises(ValueError):
-        search.swing_at(np.array([15, 16, 16]), np.zeros(3), 16)
+        search.vod_at(plot, 16)
 
 
 # RAW FILES, NETLISTS AND DEVICE STRESS

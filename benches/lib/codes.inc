@@ -11,3 +11,9 @@ bcode0 code0 0 v = {vdd_logic} * (floor(v(code) + 1e-3) - 2 * floor(v(code) / 2 
 vbusy busy 0 dc 0
 vclk clk_src 0 dc {vdd_logic}
 rclk clk_src clk 50
+
+* With the clock held high, the comparator's equaliser timing sits at known logic levels.
+* Without these first guesses, about one mismatch sample in ten at the hot corners found no
+* operating point at all.
+.nodeset v(xdut.xcomp.ckb)=0 v(xdut.xcomp.dly)=0 v(xdut.xcomp.dlb)={vdd_logic} v(xdut.xcomp.dlc)=0
+.nodeset v(xdut.xcomp.eqg)={0.5 * vdd} v(xdut.xcomp.top)={0.5 * vdd}

@@ -111,12 +111,11 @@ def sweep(plot, name):
 def run_dac():
     run = folder()
     sense = rawfile.last(os.path.join(run, "dac_sense.raw"), "dc")
-    swing = rawfile.last(os.path.join(run, "dac_swing.raw"), "dc")
+    plus = rawfile.last(os.path.join(run, "dac_swing_plus.raw"), "dc")
+    minus = rawfile.last(os.path.join(run, "dac_swing_minus.raw"), "dc")
     refs = np.real(sense["v(vref_src)"])
     codes = np.rint(np.real(sense["v(code)"])).astype(int)
     difference = np.real(sense["v(xdut.sp)"] - sense["v(xdut.sn)"])
-    swing_codes = np.rint(np.real(swing["v(code)"])).astype(int)
-    vod = np.real(swing["v(outp)"] - swing["v(outn)"])
     settled = {}
     for label, vref in (("low", 0.737), ("nominal", 0.755), ("high", 0.773)):
         rows = np.abs(refs - vref) < 1e-6
@@ -124,7 +123,7 @@ def run_dac():
             raise logfigures.FigureError(f"the sense sweep at vref {vref} V does not cover each of codes 0..31 once")
         order = np.argsort(codes[rows])
         code = search.successive_approximation(difference[rows][order] < 0)
-        settled[label] = search.swing_at(swing_codes, vod, code)
+        settled[label] = search.vod_at(plus, code) - search.vod_at(minus, code)
         print(f"code_{label} = {code}")
         print(f"swing_{label}_vppd = {settled[label]:.4f}")
     print(f"swing_min_vppd = {min(settled.values()):.4f}")

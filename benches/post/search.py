@@ -1,4 +1,4 @@
-"""The trim search replayed on swept decisions, the swing at the code it settles on, and the steps of a code sweep."""
+"""The trim search replayed on swept decisions, V_od at the code it settles on, and the steps of a code sweep."""
 import numpy as np
 
 BITS = 5
@@ -31,16 +31,10 @@ def steps(swings):
     return mean_step, np.min(np.diff(swings)) / mean_step
 
 
-def swing_at(codes, vod, code):
-    """Swing at one code from a sweep that runs each code at +300 mV, 0 and -300 mV in turn.
-
-    The sweep's outer variable is the input, so each code appears three times in that order.
-    """
-    codes = np.asarray(codes)
-    vod = np.asarray(vod, dtype=float)
-    if codes.shape != vod.shape:
-        raise ValueError("codes and V_od differ in length")
+def vod_at(plot, code):
+    """V(outp) - V(outn) at one code of a DC code sweep, which must hold that code exactly once."""
+    codes = np.rint(np.real(plot["v(code)"])).astype(int)
     rows = np.flatnonzero(codes == code)
-    if rows.size != 3:
-        raise ValueError(f"code {code} is in the swing sweep {rows.size} times, not 3")
-    return vod[rows[0]] - vod[rows[2]]
+    if rows.size != 1:
+        raise ValueError(f"code {code} is in the sweep {rows.size} times, not once")
+    return float(np.real(plot["v(outp)"][rows[0]] - plot["v(outn)"][rows[0]]))

@@ -9,11 +9,11 @@ AQUEL is a hard-macro linear driver for one lumped Mach-Zehnder modulator segmen
  ibias ─────────────────────────────────── tail_dac ◄── code[4:0]          │
                                                                             │
  vref ── sense_divider (1/2, vref leg switched to vss outside trim) ◄──────┘
-              └─► comparator ─► comp ─► trim_sar ─► code[4:0], done, busy
- clk, rst_n, start ─────────────────────────┘
+              └─► comparator ─► comp ─► trim_sar ─► code drivers ─► code[4:0], done, busy
+ clk, rst_n, start, load, code_in[4:0] ─────┘
 ```
 
-The analog path runs from vcc = 2.5 V and the comparator, DAC switches and logic from vdd = 1.2 V, each +-5%, over 0 to 85 C.
+The analog path runs from vcc = 2.5 V and the comparator's latch, the DAC switches, the code drivers and the logic from vdd = 1.2 V, each +-5% on its own, over 0 to 85 C. The comparator's preamplifier loads hang from a divider of vcc, so that its headroom follows its input common mode. A code found at production trim is stored off the macro and loaded through code_in and load at power-up (doc/datasheet.md gives both procedures).
 
 ## Results
 
@@ -64,14 +64,15 @@ The drawn core, its picture and the hand estimates of what extraction leaves out
     make layout-png
     make layout-estimates
 
-The tests, which are also what CI runs: the unit tests of the measurement code, then the core's layout, then `signoff run` on every configuration in signoff/ (signoff/aquel.toml for every bench on the extracted core, signoff/driver_core.toml for the core's DRC, LVS, extraction and its own bandwidth row, signoff/crossing.toml for the DAC bench at the tightest crossed corner), then the open items in signoff/pending, and last the output of any configuration that did not pass, less the lines of its checks that passed (each configuration's whole output is kept in build/NAME.signoff.log):
+The tests, which are also what CI runs: the unit tests of the measurement code, then the core's layout, then `signoff run` on every configuration in signoff/ (signoff/aquel.toml for every bench on the extracted core, signoff/supplies.toml for the trim path with vcc and vdd at opposite ends of their ranges, signoff/driver_core.toml for the core's DRC, LVS, extraction and its own bandwidth row, signoff/crossing.toml for the DAC bench at the tightest crossed corner), then the open items in signoff/pending, and last the output of any configuration that did not pass, less the lines of its checks that passed (each configuration's whole output is kept in build/NAME.signoff.log):
 
     make check
 
-The trim logic alone: its self-checking testbench and reset test in Icarus around the model, and its run through the kit's stock OpenROAD flow with slack at the slow and fast corners:
+The trim logic alone: its self-checking testbench and reset test in Icarus around the model, and its run through the kit's stock OpenROAD flow with slack at the slow and fast corners. The flow's top (flow/trim_sar_top.sv) places the kit buffers that drive the DAC's code lines, and the trim and load benches simulate the same cells from the kit's SPICE netlist (benches/lib/code_drivers.inc). The loads in the flow's constraints come from the charge that each line draws on the extracted core at the slow corner:
 
     make logic
     make flow
+    make code-loads
 
 PRBS15 eyes on the model at tt and slow_hot (doc/model.md), and the datasheet's plots and rows table from the run folders of a whole sign-off (`make plots OUT=path/to/build/signoff`, default build/signoff):
 
@@ -109,7 +110,7 @@ The project needs these tools, found on PATH or under PDK_ROOT:
 | layout/ | driver_core.py (the drawn core), its picture and its estimates |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
 | model/ | aquel_model.sv, the real-number model |
-| flow/ | the trim logic's configuration, constraints and script for the OpenROAD flow |
-| signoff/ | aquel.toml, driver_core.toml and crossing.toml, the specification's limits (the locked .limits.toml files), and pending |
+| flow/ | the trim logic's top with the kit cells that drive the code lines, its configuration, constraints and script for the OpenROAD flow, and the script that measures the code lines' loads |
+| signoff/ | aquel.toml, supplies.toml, driver_core.toml and crossing.toml, the specification's limits (the locked .limits.toml files, including the breakdown-voltage-doubler sibling's, which no configuration includes yet), and pending |
 | tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
 | doc/ | the datasheet and its plots (doc/plots.py), design notes, the model note, the layout note, the crossed-corner record, the design review table and the failure log |
