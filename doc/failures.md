@@ -187,8 +187,24 @@ With ff devices at 85 C, vcc at 2.625 V and vdd at 1.14 V, the offset sigma was 
 
 ## Comparator memory
 
-The trip point moved with the side of the previous decision by 1.2 to 4.1 mV over the nine corners of both configurations (`comparator_memory` bench, the larger of a 3 mV and a 45 mV step), and it grew in proportion to the step, so the preamplifier was still settling rather than storing a decision. The latch's reset kicks the preamplifier outputs up by about 0.4 V, and the pair cannot follow a new trial until they come back. Returning the loads to the vcc divider with smaller capacitors alone brought tt from 2.54 to 1.74 mV and put ap at 1.66 V, over the 1.6 V limit of the lv MOS. A PMOS now shorts the two outputs for 2.2 to 2.8 ns after each rising clk edge. Its first window of 1.5 ns left 0.55 mV at tt and 0.63 mV at slow_cold, and 2.5 ns still left 0.51 mV at vcc_low_vdd_high_cold. The final window gives 0.23 to 0.45 mV over the nine corners. The highest lv terminal of the comparator is 1.586 V (an and ap at fast_cold, `offset` bench).
+The trip point moved with the side of the previous decision by 1.2 to 4.1 mV over the nine corners of both configurations (`comparator_memory` bench, the larger of a 3 mV and a 45 mV step), and it grew in proportion to the step, so the preamplifier was still settling rather than storing a decision. The latch's reset kicks the preamplifier outputs up by about 0.4 V, and the pair cannot follow a new trial until they come back. Returning the loads to the vcc divider with smaller capacitors alone brought tt from 2.54 to 1.74 mV and put ap at 1.66 V, over the 1.6 V limit of the lv MOS. A PMOS now shorts the two outputs for 2.2 to 2.8 ns after each rising clk edge. Its first window of 1.5 ns left 0.55 mV at tt and 0.63 mV at slow_cold, and 2.5 ns still left 0.51 mV at vcc_low_vdd_high_cold. That window gave 0.23 to 0.45 mV over the nine corners, before the two repairs below.
 
 ## Offset search creeping at the split-supply corner
 
 The first secant search of the offset bench took the preamplifier's output difference too late, when it had already saturated, and some samples took 11 runs. Sampled at fixed instants instead, the search then crept forward one cell a run at vcc_high_vdd_low_hot, and with a cap of 16 runs two samples printed no offset. Same-side decisions now double the step, bisection takes over when the secant misbehaves, and the cap is 24 runs. The worst sample there takes 11 runs, and the average over the 30 samples at tt is 5.2 against 12 before, with every sample's offset the same to the printed digit (`signoff sim signoff/aquel.toml offset --corner tt --samples 30`, before and after, on the earlier comparator).
+
+## Equaliser left conducting through the evaluation
+
+The equaliser's gate came from a NAND on vdd, but an and ap sit above vdd (1.3 to 1.5 V), so a gate at vdd left the PMOS a few hundred millivolts from turning on through every evaluation. The first sign was in the DC benches: with the comparator held in reset, the whole driver's operating point failed in one dac mismatch sample in ten at the hot corners, and commenting out the equaliser alone let them converge (scratch copies of the failing run folders). The NAND's pull-ups now return to the preamplifier's supply node, so the equaliser's gate rises to it. The equaliser went from 4 to 8 um and its window from about 2.5 to 3 ns, which brought the memory residue to 0.20 to 0.37 mV over the nine corners. That raised the highest lv terminal to 1.603 V in one offset sample at fast_cold, over the 1.6 V limit, so the preamplifier's supply divider went from 0.58 to 0.56 of vcc. The highest lv terminal in the offset bench is now 1.537 V (fast_cold), the offset sigma 1.80 to 2.71 mV and the residue 0.20 to 0.37 mV over the nine corners (`signoff sim signoff/aquel.toml offset comparator_memory --corner tt,slow_cold,slow_hot,fast_cold,fast_hot` and `signoff sim signoff/supplies.toml offset comparator_memory`).
+
+## DAC bench operating points at the hot corners
+
+Even with the equaliser repaired, 10 of the 150 dac mismatch samples at slow_hot and fast_hot, and 2 of 30 at the crossed corner, found no operating point: gmin stepping, source stepping and the transient operating point all failed, with the pre-amplifier's off device named. The same samples converged with the earlier comparator, and with the new one less its equaliser timing, so the cause is the Newton path through the timing chain's logic nodes, not a second solution. codes.inc, which holds the clock high for every DC bench, now gives those nodes their known levels as first guesses (.nodeset), and all 180 samples converge to the same codes as before (`signoff sim signoff/aquel.toml dac --samples 30`, five corners, and `signoff sim signoff/crossing.toml dac`). Raising the iteration limit, gmin or rshunt did not help, and a supply ramp in the transient operating point left the later sweeps at zero supply.
+
+## DAC bench made cheaper
+
+The search visits five codes at each vref, so the first cheaper dac bench solved each trial code on its own operating point. That took longer than sweeping every code, because a fresh operating point costs about twenty sweep points on the extracted core (0.3 s against 0.012 to 0.02 s at tt). The bench now keeps one sweep of every code at the three vrefs for the search, and solves the swing only at the codes the searches settle on, at +300 mV from the lowest of them and at -300 mV from code 31 down. A first version swept the input from +300 mV through zero at each settled code, and the point at zero input found no operating point in 16 of 150 mismatch samples at the hot corners. Over 30 samples at tt every code and swing is the same to the printed digit as the bench that swept every code at both polarities, and user time fell from 140 s to 123 s (`signoff sim signoff/aquel.toml dac --corner tt --samples 30 -j 2`, the earlier deck run the same way from a scratch configuration).
+
+## Planted faults built their layouts at once
+
+With five planted faults, two of them rebuild the drawn core in their own copies of the project at the same time, and one build stopped with a missing /tmp/bondpad_code_pre.py. The kit's PCell library writes that file into the temporary folder, imports it and deletes it, so two builds at once remove each other's file. Each layout build now gets a temporary folder of its own (Makefile, KLAYOUT_RUN).
