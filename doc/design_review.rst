@@ -198,9 +198,11 @@ in ``signoff/pending``.
        neither could see it.
      - serious
      - The latch's reset lifts the preamplifier outputs by about 0.4 V, and they
-       then recover too slowly to follow a new trial. A PMOS shorts them for 2.2
-       to 2.8 ns after each rising clk edge (an RC-delayed clock into a NAND), and
-       the new trial builds from zero in the rest of the reset half-period.
+       then recover too slowly to follow a new trial. A PMOS shorts them for about
+       3 ns after each rising clk edge (an RC-delayed clock into a NAND whose
+       pull-ups return to the preamplifier's supply node, so that the PMOS is off
+       through the evaluation), and the new trial builds from zero in the rest of
+       the reset half-period.
      - Row ``comparator_memory`` of the ``comparator_memory`` bench (trip point
        after a decision on either side, 3 mV and 45 mV steps, through the sense
        divider at the trim clock) at every corner of both configurations; the trim
@@ -210,7 +212,7 @@ in ``signoff/pending``.
        whose inputs follow vcc/2 and whose loads hung from vdd, sat at V_DS = 23 mV.
        Every corner moved vcc and vdd together.
      - serious
-     - The preamplifier loads return to a node at 0.58 of vcc, an rppd divider
+     - The preamplifier loads return to a node at 0.56 of vcc, an rppd divider
        with a MIM capacitor, so the pair's V_DS follows its input common mode and
        not vdd. The node stays under 1.6 V with vdd absent.
      - signoff/supplies.toml: four corners with vcc and vdd at opposite ends of
