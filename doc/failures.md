@@ -183,7 +183,7 @@ code[4:0] were outputs only, and reset forced code 16, so after every power cycl
 
 ## Comparator offset with vcc high and vdd low
 
-With ff devices at 85 C, vcc at 2.625 V and vdd at 1.14 V, the offset sigma was 12.66 mV over 30 samples (`signoff sim signoff/supplies.toml offset --corner vcc_high_vdd_low_hot --samples 30`), because the preamplifier pair's inputs follow vcc/2 while its loads hung from vdd, and it sat at V_DS = 23 mV. The loads now return to a node at 0.58 of vcc from an rppd divider, so the pair's headroom no longer depends on vdd. The same run gives 2.83 mV.
+With ff devices at 85 C, vcc at 2.625 V and vdd at 1.14 V, the offset sigma was 12.66 mV over 30 samples (`signoff sim signoff/supplies.toml offset --corner vcc_high_vdd_low_hot --samples 30`), because the preamplifier pair's inputs follow vcc/2 while its loads hung from vdd, and it sat at V_DS = 23 mV. The loads now return to a node at 0.56 of vcc from an rppd divider, so the pair's headroom no longer depends on vdd. The same run gives 2.71 mV on the final comparator.
 
 ## Comparator memory
 
