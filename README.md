@@ -22,35 +22,42 @@ The extracted figures come from `.ci/run` on a clean clone (`make check`, so `si
 | row | limit | schematic, worst | extracted core, worst | margin |
 |---|---|---|---|---|
 | differential -3 dB bandwidth | >= 15 GHz | 26.8 GHz, slow_hot | 24.2 GHz, slow_hot | 9.2 GHz |
-| core alone, -3 dB bandwidth (core_bandwidth) | >= 15 GHz | not run | 31.3 GHz, slow_hot | 16.3 GHz |
-| swing after trim, comparator offset 0 and +-3 sigma, lowest | >= 1.425 Vpp,d | 1.459, slow_hot | 1.446, slow_cold | 21 mV |
-| the same, highest | <= 1.575 Vpp,d | 1.553, slow_cold | 1.552, slow_cold | 23 mV |
+| core alone, -3 dB bandwidth (core_bandwidth) | >= 15 GHz | not run | 31.2 GHz, slow_hot | 16.2 GHz |
+| swing after trim, comparator offset 0 and +-3 sigma, lowest | >= 1.425 Vpp,d | 1.468, slow_cold | 1.458, slow_hot | 33 mV |
+| the same, highest | <= 1.575 Vpp,d | 1.552, fast_hot | 1.551, fast_hot | 24 mV |
+| the same with vcc and vdd at opposite ends (supplies.toml) | 1.425-1.575 Vpp,d | not run | 1.458 / 1.551 | 33 / 24 mV |
 | the same with DAC, divider and termination mismatch, lowest | >= 1.425 Vpp,d | not run | 1.451, slow_hot | 26 mV |
 | the same with mismatch, highest | <= 1.575 Vpp,d | not run | 1.561, tt | 14 mV |
 | the same at the crossed corner passives_fast_hot_low (project rows) | 1.425-1.575 Vpp,d | not run | 1.456 / 1.575 | 31 / 0.2 mV |
 | swing before trim, code 16 (reported) | 1.25-1.875 Vpp,d | 1.372, fast_cold | 1.371-1.645 | 121 mV |
 | whole driver trims itself, tt (function_typical) | 1.425-1.575 Vpp,d | 1.512 (code 16) | 1.511 (code 16) | 64 mV |
-| whole driver trims itself, every corner (function) | 1.425-1.575 Vpp,d | 1.516, fast_hot | 1.500-1.515 | 60 mV |
+| whole driver trims itself, every corner (function), also with split supplies | 1.425-1.575 Vpp,d | 1.497-1.512 | 1.496-1.511 | 64 mV |
 | THD at 1 GHz, 1.0 Vpp,d | <= 3% | 1.71%, slow_hot | 1.75%, slow_hot | 1.25 points |
 | THD stretch goal, tt | <= 2% | 1.35% | 1.38% | 0.62 points |
 | vertical eye opening, 25 Gb/s PRBS7 | >= 70% of swing | 88.4%, slow_hot | 86.9%, slow_hot | 16.9 points |
 | peak npn13G2 V_CE, eye, THD, trim and power-up transients | <= 1.5 V | 1.319 V, fast_cold | 1.318 V, fast_cold (eye) | 0.18 V |
-| total power at code 16, tt | <= 190 mW | 93.8 mW | 93.8 mW | 96 mW |
-| comparator offset sigma, 30 samples (comparator schematic in both) | <= 3 mV | | 2.48 mV, fast_hot | 0.52 mV |
+| total power at code 16, tt | <= 190 mW | 95.2 mW | 95.2 mW | 95 mW |
+| comparator offset sigma, 30 samples (comparator schematic in both) | <= 3 mV | | 2.42 mV, fast_hot | 0.58 mV |
+| the same with vcc and vdd at opposite ends (supplies.toml) | <= 3 mV | | 2.71 mV, vcc_high_vdd_low_hot | 0.29 mV |
+| comparator memory, trip-point shift with the previous decision (project row) | <= 0.5 mV | 0.33 mV, slow_cold | 0.37 mV, vcc_low_vdd_high_cold | 0.13 mV |
 | DAC base-current helper, overshoot on a 5% ibias step | <= 10% | 1.9%, fast_hot | 3.8%, fast_hot | 6.2 points |
-| start-up, settled vcc current against the DC operating point | <= 1% | 0.012%, slow_cold | 0.011%, slow_cold | 0.99 points |
+| start-up, settled vcc current against the DC operating point | <= 1% | 0.008%, slow_cold | 0.008%, slow_cold | 0.99 points |
 | follower ringing at the output pair's bases (project row) | <= 10% | 2.9%, slow_cold | 3.5%, slow_cold | 6.5 points |
-| collector current per emitter against the kit cell's rating (project rows) | <= 100% | 95.6%, fast_hot | 95.5%, fast_hot (trim) | 4.5 points |
-| DAC unit current, V_CE 0.3 V against 0.6 V (project row) | <= 0.5% | 0.22%, fast_hot | 0.23%, fast_hot | 0.27 points |
+| collector current per emitter against the kit cell's rating (project rows) | <= 100% | 95.5%, fast_hot | 95.5%, fast_hot (trim) | 4.5 points |
+| DAC unit current, V_CE 0.22 V against 0.6 V (project row) | <= 0.5% | 0.33%, fast_hot | 0.33%, fast_hot | 0.17 points |
 | resistor current against the kit cell's rating (project row) | <= 100% | 80.2%, fast_hot | 80.2%, fast_hot | 19.8 points |
+| loaded code against the static sweep, DC swing (project row) | <= 0.5% | 0.013%, slow_cold | 0.012%, slow_hot | 0.49 points |
 | model against transistors, swing per code (model) | <= 3% | not run | 0.21%, slow_hot | 2.79 points |
 | model against transistors, code-to-code step (model, project row) | <= 0.5 LSB | not run | 0.0076 LSB, slow_hot | 0.49 LSB |
-| SAR testbench around the model, failed checks (RTL) | 0 | | 0 of 1157 | |
+| SAR testbench around the model, failed checks (RTL) | 0 | | 0 of 1573 | |
 | outputs unknown after reset in Icarus (RTL) | 0 | | 0 | |
-| setup and hold slack, kit slow and fast corners, 5% derate (gate-level) | >= 0 ns | | 0.090 ns, hold at fast | 0.090 ns |
+| setup and hold slack, kit slow and fast corners, 5% derate (gate-level) | >= 0 ns | | 0.009 ns, setup at slow | 0.009 ns |
+| code and busy drivers, slew and load violations, driver cells against the trim bench's (gate-level, project rows) | 0 | | 0 | |
 | detailed-route violations of the trim logic (gate-level) | 0 | | 0 | |
 
-Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 23-24 at the fast corners. The highest swing at the crossed corner meets its row by 0.2 mV, and the collector-current rating is the next closest (the pre-amplifier pair at fast_hot). driver_core passes the kit's DRC with zero errors and matches its schematic in LVS. All four planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, and the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. On this 8-core machine the whole CI run (`.ci/run`) took 25.9 minutes of wall time and 185 CPU-minutes. The datasheet, doc/datasheet.md, gives the pins, the conditions and every row with its source.
+Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The split-supply rows come from signoff/supplies.toml, at four corners with vcc and vdd at opposite ends of their ranges (fast devices with vcc high and vdd low at 0 and 85 C, slow devices with vcc low and vdd high). The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 22-23 at the fast corners, with the DAC's code lines driven through the kit cells that the flow places (code4 crosses 50% 0.82 to 1.05 ns after the clock edge). The thinnest margins are the highest swing at the crossed corner (0.2 mV), the setup slack of the code lines at the kit's slow corner (9 ps), the comparator offset with vcc high and vdd low (0.29 mV) and the collector-current rating of the pre-amplifier pair at fast_hot. The highest lv MOS terminal in the trim transient is 1.574 V at fast_cold, against the kit's 1.6 V. driver_core passes the kit's DRC with zero errors and matches its schematic in LVS. All five planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench, and minimum-size code drivers by the flow's setup slack. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. The datasheet, doc/datasheet.md, gives the pins, the conditions, the power-up and trim procedures and every row with its source.
+
+On this 8-core machine the whole CI run (`.ci/run` on a clean clone with an empty HOME) took CI_WALL of wall time and CI_CPU of CPU (user time as `time` prints it), which on 2 cores would be about CI_TWO minutes. The tree before the load mode, the code drivers, the comparator repairs and the split-supply configuration took 7.0 minutes and 48.5 CPU-minutes on the same machine (a clean clone of that tree, whose lock check now fails only because the lock has gained newer files). The dac bench now solves the swing only at the codes its searches settle on, and the offset bench finds each trip point with about 5 transients instead of 12, both with every figure the same as before on 30 samples at tt (doc/failures.md). The largest costs are the dac bench's 150 mismatch samples, the trim bench at nine corners, the offset bench's 270 samples and the comparator memory bench at nine corners.
 
 ## Running
 

@@ -20,7 +20,7 @@ Every figure below names where it comes from. Unless stated otherwise it comes f
 | code[4:0] | out | tail trim code, 16 after reset, held until reset, start or load |
 | done | out | high once a search or a load has latched its code |
 | vcc | supply | analog supply, 2.5 V |
-| vdd | supply | comparator, DAC switches and logic, 1.2 V |
+| vdd | supply | comparator latch, DAC switches, code drivers and logic, 1.2 V |
 | vss | ground | common return and substrate |
 
 ## Operating conditions
@@ -28,7 +28,7 @@ Every figure below names where it comes from. Unless stated otherwise it comes f
 | quantity | condition |
 |---|---|
 | vcc | 2.375 to 2.625 V (2.5 V ±5%) |
-| vdd | 1.14 to 1.26 V (1.2 V ±5%) |
+| vdd | 1.14 to 1.26 V (1.2 V ±5%), independent of vcc |
 | temperature | 0 to 85 °C |
 | process corners | tt, slow (ss, wcs) and fast (ff, bcs), as tt, slow_cold, slow_hot, fast_cold and fast_hot |
 | input | 600 mVpp,d at the pins (±300 mV), 15 ps 0-100% edges, from 50 Ω a side floating in common mode |
@@ -44,8 +44,9 @@ Worst is over the five corners, and over 30 fixed-seed mismatch samples where th
 | row | limit | typical (tt) | worst | corner | margin | source |
 |---|---|---|---|---|---|---|
 | differential -3 dB bandwidth | ≥ 15 GHz | 28.8 GHz | 24.2 GHz | slow_hot | 9.2 GHz | extracted, `ac` |
-| swing after trim, comparator offset 0 and ±3σ, lowest | ≥ 1.425 Vpp,d | 1.472 | 1.446 | slow_cold | 21 mV | extracted, `trim` |
-| the same, highest | ≤ 1.575 Vpp,d | 1.531 | 1.552 | slow_cold | 23 mV | extracted, `trim` |
+| swing after trim, comparator offset 0 and ±3σ, lowest | ≥ 1.425 Vpp,d | 1.472 | 1.458 | slow_hot | 33 mV | extracted, `trim` |
+| the same, highest | ≤ 1.575 Vpp,d | 1.550 | 1.551 | fast_hot | 24 mV | extracted, `trim` |
+| the same, vcc and vdd at opposite ends, lowest and highest | 1.425-1.575 Vpp,d | | 1.458 / 1.551 | vcc_low_vdd_high_hot / vcc_high_vdd_low_hot | 33 / 24 mV | extracted, `trim` (signoff/supplies.toml) |
 | the same with DAC, divider and termination mismatch, lowest | ≥ 1.425 Vpp,d | | 1.451 | slow_hot, sample 22 | 26 mV | extracted, `dac` |
 | the same with mismatch, highest | ≤ 1.575 Vpp,d | | 1.561 | tt, sample 26 | 14 mV | extracted, `dac` |
 | swing before trim, code 16 (reported) | 1.25-1.875 Vpp,d | 1.511 | 1.371 | fast_cold | 121 mV | extracted, `trim` |
@@ -53,22 +54,26 @@ Worst is over the five corners, and over 30 fixed-seed mismatch samples where th
 | THD stretch goal, tt | ≤ 2% | 1.38% | | tt | 0.62 points | extracted, `thd` |
 | vertical eye opening, 25 Gb/s PRBS7 | ≥ 70% of swing | 89.6% | 86.9% | slow_hot | 16.9 points | extracted, `eye` |
 | peak npn13G2 V_CE in every transient | ≤ 1.5 V | 1.276 V | 1.318 V | fast_cold (eye) | 0.18 V | extracted, `eye`, `thd`, `trim`, `power` |
-| total power at code 16 | ≤ 190 mW | 93.8 mW | | tt | 96 mW | extracted, `power` |
-| comparator offset sigma, 30 samples | ≤ 3 mV | | 2.48 mV | fast_hot | 0.52 mV | schematic, `offset` |
+| total power at code 16 | ≤ 190 mW | 95.2 mW | | tt | 95 mW | extracted, `power` |
+| comparator offset sigma, 30 samples | ≤ 3 mV | 1.89 mV | 2.42 mV | fast_hot | 0.58 mV | schematic, `offset` |
+| the same, vcc and vdd at opposite ends | ≤ 3 mV | | 2.71 mV | vcc_high_vdd_low_hot | 0.29 mV | schematic, `offset` (signoff/supplies.toml) |
+| comparator memory, trip-point shift with the previous decision (project row) | ≤ 0.5 mV | 0.29 mV | 0.37 mV | vcc_low_vdd_high_cold | 0.13 mV | schematic, `comparator_memory` |
 | swing per code, model against transistors | ≤ 3% | 0.062% | 0.210% | slow_hot | 2.79 points | model against extracted, `model` |
 | whole driver trims itself, tt | 1.425-1.575 Vpp,d | 1.511 (code 16) | | tt | 64 mV | extracted, `trim` |
-| whole driver trims itself, every corner | 1.425-1.575 Vpp,d | | 1.500-1.515 | slow_hot to fast_hot | 60 mV | extracted, `trim` |
+| whole driver trims itself, every corner, also with vcc and vdd at opposite ends | 1.425-1.575 Vpp,d | | 1.496-1.511 | fast_cold to tt | 64 mV | extracted, `trim` |
+| DC swing after loading a stored code, against the static sweep (project row) | ≤ 0.5% | 0.008% | 0.012% | slow_hot | 0.49 points | extracted, `load` |
 | DAC base-current helper overshoot | ≤ 10% | | 3.8% | fast_hot | 6.2 points | extracted, `dac_helper_loop` |
-| start-up, settled vcc current against the operating point | ≤ 1% | | 0.011% | slow_cold | 0.99 points | extracted, `power` |
-| SAR testbench around the model, failed checks | 0 | 0 of 1157 | | | | RTL and model, `logic` |
+| start-up, settled vcc current against the operating point | ≤ 1% | | 0.008% | slow_cold | 0.99 points | extracted, `power` |
+| SAR testbench around the model, failed checks | 0 | 0 of 1573 | | | | RTL and model, `logic` |
 | outputs unknown after reset | 0 | 0 | | | | RTL, `logic` |
-| setup slack, slow corner, 5% derate | ≥ 0 ns | | 0.519 ns | kit slow | 0.519 ns | gate-level, `flow` |
-| hold slack, slow corner, 5% derate | ≥ 0 ns | | 0.353 ns | kit slow | 0.353 ns | gate-level, `flow` |
-| setup slack, fast corner, 5% derate | ≥ 0 ns | | 1.033 ns | kit fast | 1.033 ns | gate-level, `flow` |
+| setup slack, slow corner, 5% derate | ≥ 0 ns | | 0.009 ns | kit slow | 0.009 ns | gate-level, `flow` |
+| hold slack, slow corner, 5% derate | ≥ 0 ns | | 0.351 ns | kit slow | 0.351 ns | gate-level, `flow` |
+| setup slack, fast corner, 5% derate | ≥ 0 ns | | 0.600 ns | kit fast | 0.600 ns | gate-level, `flow` |
 | hold slack, fast corner, 5% derate | ≥ 0 ns | | 0.090 ns | kit fast | 0.090 ns | gate-level, `flow` |
 | derate in the flow's timing | ≥ 5% | 5% | | | | gate-level, `flow` |
+| slew and load violations with the code lines' measured loads, driver cells differing from the trim bench's (project rows) | 0 | 0 | | | | gate-level, `flow` |
 | detailed-route violations | 0 | 0 | | | | gate-level, `flow` |
-| core alone, -3 dB bandwidth | ≥ 15 GHz | | 31.3 GHz | slow_hot | 16.3 GHz | extracted, `core_ac` (signoff/driver_core.toml) |
+| core alone, -3 dB bandwidth | ≥ 15 GHz | | 31.2 GHz | slow_hot | 16.2 GHz | extracted, `core_ac` (signoff/driver_core.toml) |
 
 The typical swing after trim is 1.511 Vpp,d with no comparator offset, and the tt column of the trim rows gives the swing with the ±3σ offset applied. The comparator is judged alone at its in-circuit common mode and source impedance, on its schematic, because it is not part of the drawn core. The flow's slow and fast corners are the kit's Liberty corners (1.08 V at 125 °C and 1.32 V at -40 °C), which are wider than the logic supply and temperature range above.
 
@@ -81,10 +86,10 @@ The swing is the differential DC output at ±300 mV on the pins, at each code, w
 | corner | code 0 | code 16 | code 31 | code after trim | swing after trim | model error, worst code |
 |---|---|---|---|---|---|---|
 | tt | 1.196 | 1.511 | 1.804 | 16 | 1.511 | 0.062% |
-| slow_cold | 1.296 | 1.637 | 1.944 | 10 | 1.510 | 0.119% |
+| slow_cold | 1.296 | 1.637 | 1.944 | 10 | 1.509 | 0.119% |
 | slow_hot | 1.309 | 1.645 | 1.935 | 9 | 1.500 | 0.210% |
-| fast_cold | 1.086 | 1.371 | 1.638 | 24 | 1.514 | 0.110% |
-| fast_hot | 1.101 | 1.390 | 1.659 | 23 | 1.515 | 0.073% |
+| fast_cold | 1.086 | 1.371 | 1.638 | 23 | 1.496 | 0.110% |
+| fast_hot | 1.101 | 1.390 | 1.659 | 22 | 1.497 | 0.073% |
 
 Swings are in Vpp,d, extracted. The code after trim and the swing after trim come from the `trim` bench, with no comparator offset. The trim window of 1.425 to 1.575 Vpp,d is crossed at every corner with codes to spare on both sides.
 
@@ -159,7 +164,21 @@ Then start is held high for one rising clk edge. busy rises on that edge, and do
 
 ## Trim logic
 
-trim_sar is synthesisable SystemVerilog. Its self-checking testbench runs every code's search from reset at both ±3σ comparator offsets, searches from a previous code, start asserted during a search, rst_n asserted mid-search and the code held afterwards, against the model's swing per code, and all 1157 checks pass (`logic` bench). Through the kit's stock OpenROAD flow at 100 MHz it synthesises to 53 cells and 1005 µm² (13 flip-flops), and after placement and repair it takes 1183 µm² of a 75.6 µm square core, 22%, routed with no violation (`flow` bench).
+trim_sar is synthesisable SystemVerilog. Its self-checking testbench runs every code's search from reset at both ±3σ comparator offsets, searches from a previous code, start asserted during a search, rst_n asserted mid-search and the code held afterwards, every code loaded, load during a search, load with start, load after a search and rst_n after a load, against the model's swing per code, and all 1573 checks pass (`logic` bench). The reset test also holds load and code_in unknown until reset is released.
+
+The flow's top, flow/trim_sar_top.sv, places the kit cells that drive the analog pins and keeps them through the flow. Their loads are the charge that each line draws over a full vdd step on the extracted core at the slow corner (`make code-loads`), and the trim and load benches simulate the same cells at transistor level.
+
+| pin | load (pF) | driver cell |
+|---|---|---|
+| code[4] | 0.922 | sg13g2_buf_16 |
+| code[3] | 0.486 | sg13g2_buf_16 |
+| code[2] | 0.216 | sg13g2_buf_8 |
+| code[1] | 0.129 | sg13g2_buf_4 |
+| code[0] | 0.077 | sg13g2_buf_2 |
+| busy | 0.009 | sg13g2_buf_1 |
+| comp | receiver | sg13g2_buf_1 |
+
+The code must settle 1.15 ns after the rising clk edge, so that the sense node has 3.85 ns to come within 1.75 mV of the largest trial step before the comparator decides. Through the kit's stock OpenROAD flow at 100 MHz the logic synthesises to 78 cells and 1346 µm² (13 flip-flops), and after placement and repair it takes 1713 µm² of a 75.6 µm square core, 32%, routed with no violation (`flow` bench). In the `trim` bench code4 crosses 50% 0.82 to 1.05 ns after the clock edge over the five corners, with the SAR's own clock-to-output delay taken as 650 ps, the flow's figure at the kit's slow corner.
 
 ## Layout
 

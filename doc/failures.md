@@ -208,3 +208,7 @@ The search visits five codes at each vref, so the first cheaper dac bench solved
 ## Planted faults built their layouts at once
 
 With five planted faults, two of them rebuild the drawn core in their own copies of the project at the same time, and one build stopped with a missing /tmp/bondpad_code_pre.py. The kit's PCell library writes that file into the temporary folder, imports it and deletes it, so two builds at once remove each other's file. Each layout build now gets a temporary folder of its own (Makefile, KLAYOUT_RUN).
+
+## Sense node still settling at the first trial
+
+With the kit's driver cells and the SAR's 650 ps in the trim bench, the nominal search at slow_cold ended at code 9 instead of 10 (1.488 against 1.510 Vpp,d, `signoff sim signoff/aquel.toml trim --corner slow_cold --samples 0`, before the comparator repairs). A scratch reading of the saved sense node showed 2.25 mV of the first trial step (8 codes, about 43 mV at the comparator) still unsettled at the falling edge, against the 1.75 mV that the code lines' output delay assumes, and 0.94 mV at the marginal code-10 trial. With the repaired comparator the same search ends at code 10 (1.509 Vpp,d) and every trim row is met by 24 mV or more at the nine corners of both configurations, so we kept one clock per bit. The trim timing allows two clocks per bit if a later change needs more settling.
