@@ -178,7 +178,7 @@ The flow's top, flow/trim_sar_top.sv, places the kit cells that drive the analog
 | busy | 0.009 | sg13g2_buf_1 |
 | comp | receiver | sg13g2_buf_1 |
 
-The code must settle 1.15 ns after the rising clk edge, so that the sense node has 3.85 ns to come within 1.75 mV of the largest trial step before the comparator decides. Through the kit's stock OpenROAD flow at 100 MHz the logic synthesises to 78 cells and 1346 µm² (13 flip-flops), and after placement and repair it takes 1713 µm² of a 75.6 µm square core, 32%, routed with no violation (`flow` bench). In the `trim` bench code4 crosses 50% 0.82 to 1.05 ns after the clock edge over the five corners, with the SAR's own clock-to-output delay taken as 650 ps, the flow's figure at the kit's slow corner.
+The code must settle 1.15 ns after the rising clk edge, so that the sense node has 3.85 ns to come within 1.75 mV of the largest trial step before the comparator decides. Through the kit's stock OpenROAD flow at 100 MHz the logic synthesises to 78 cells and 1346 µm² (13 flip-flops), and after placement and repair it takes 1713 µm² of a 75.6 µm square core, 32%, routed with no violation (`flow` bench). In the `trim` bench the slowest code line crosses 50% 0.82 to 1.05 ns after the clock edge over the five corners (`code_delay_ns`), with the SAR's own clock-to-output delay taken as 650 ps, the flow's figure at the kit's slow corner.
 
 ## Layout
 
