@@ -207,7 +207,7 @@ The search visits five codes at each vref, so the first cheaper dac bench solved
 
 ## Planted faults built their layouts at once
 
-With five planted faults, two of them rebuild the drawn core in their own copies of the project at the same time, and one build stopped with a missing /tmp/bondpad_code_pre.py. The kit's PCell library writes that file into the temporary folder, imports it and deletes it, so two builds at once remove each other's file. Each layout build now gets a temporary folder of its own (Makefile, KLAYOUT_RUN).
+With five planted faults, two of them rebuild the drawn core in their own copies of the project at the same time, and one build stopped because bondpad_code_pre.py was missing from the temporary folder. The kit's PCell library writes that file into the temporary folder, imports it and deletes it, so two builds at once remove each other's file. Each layout build now gets a temporary folder of its own (Makefile, KLAYOUT_RUN).
 
 ## Sense node still settling at the first trial
 
