@@ -121,3 +121,20 @@ def test_static_sweep_in_code_order():
 def test_static_sweep_of_wrong_sign_fails():
     with pytest.raises(load.BenchError):
         load.static_swings(*sweeps(-0.01))
+
+
+def test_fragments_are_written_into_the_deck():
+    text = load.inlined(".include benches/lib/trim_logic.inc\nvx a 0 1\n")
+    assert "d_cosim" in text and "$ROOT/build/trim_sar.vvp" in text
+    assert "xdrive_code4" in text
+    assert ".include benches/" not in text
+    assert text.endswith("vx a 0 1")
+
+
+def test_missing_fragment_fails():
+    with pytest.raises(OSError):
+        load.inlined(".include benches/lib/nokit_fragment.inc\n")
+
+
+def test_unopened_cosimulation_reads_as_a_failure():
+    assert load.model_run.FAILURE.search("$root/build/trim_sar.vvp: Unable to open input file.")

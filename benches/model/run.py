@@ -24,7 +24,7 @@ PREAMP_SPAN_V = 0.32  # fit range of the pin voltage, just past the +-300 mV dri
 DRIVE_V = 0.3
 
 # ngspice often keeps going after these, so its log is read as well as its exit code.
-FAILURE = re.compile(r"^\s*error|error:|timestep too small|simulation interrupted|aborted",
+FAILURE = re.compile(r"^\s*error|error:|timestep too small|simulation interrupted|aborted|unable to open",
                      re.IGNORECASE)
 
 

@@ -112,13 +112,28 @@ def error_pct(loaded, static):
 
 
 # SIMULATIONS
+def inlined(text, depth=0):
+    """Deck text with the project's own fragments written in, so that $ROOT in them is filled in too."""
+    if depth > 4:
+        raise BenchError("deck fragments include each other too deeply")
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("benches/"):
+            with open(os.path.join(ROOT, words[1])) as handle:
+                lines.append(inlined(handle.read(), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def write_load_deck(env):
     with open(DECK) as handle:
         title, body = handle.read().split("\n", 1)
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     path = os.path.join(env["SIGNOFF_DIR"], "load_run.sp")
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n" + body.replace("$ROOT", ROOT))
+        handle.write("\n".join(lines) + "\n" + inlined(body).replace("$ROOT", ROOT) + "\n")
     return path
 
 
