@@ -34,6 +34,12 @@ build/gds/driver_core.gds: layout/driver_core.py circuit/level_shift.spice circu
 layout-png: build/gds/driver_core.gds
 	$(call KLAYOUT_RUN,layout/driver_core_png.py)
 
+# Every part of the drawn core's N+ active within 20 um of a substrate tie (LU.b as written;
+# the kit's deck passes a device when any part of it is within reach).
+.PHONY: substrate-ties
+substrate-ties: build/gds/driver_core.gds
+	$(PYTHON) layout/substrate_ties.py build/gds/driver_core.gds
+
 # Wire resistance, DAC return and current density of the drawn core, from its geometry.
 layout-estimates: build/gds/driver_core.gds
 	$(PYTHON) layout/estimates.py
@@ -73,7 +79,7 @@ signoff: all layout
 	done; \
 	exit $$status
 
-check: test signoff
+check: test substrate-ties signoff
 
 # Main job: the whole driver trims itself at the typical corner.
 trim: all layout

@@ -507,6 +507,12 @@ rect("M1", hend - 0.3, hy - 2.2, hend + 1.0, hy - 0.1)
 cuts("V1", hend - 0.3, hy - 0.6, hend + 1.0, hy - 0.1)
 rect("M2", hend - 0.3, hy - 0.6, bus_x["bias"] + 0.3, hy - 0.1)
 stack(bus_x["bias"] - 0.3, hy - 0.6, bus_x["bias"] + 0.3, hy - 0.1, "M2", "M4")
+# The tie under xrpull is 24.5 um from the far ends of the 15 um fingers; a second tie beside
+# their upper half, taken up to the TopMetal1 vss mesh clear of the vdd and ibias runs, keeps
+# every part of the helper's N+ active within 20 um of a tie (LU.b).
+place("ptap1", {}, hend + 1.2, hy + 10.0)
+stack(hend + 1.0, hy + 8.5, hend + 3.0, hy + 11.0, "M1", "TM1")
+rect("TM1", hend + 1.0, hy + 8.5, ARRAY_LEFT + 1.0, hy + 11.0)
 
 # ibias: gate of the follower, the zero resistor and the long run to xrk
 ibias_y = (ry5 + 2.55, ry5 + 3.45)

@@ -55,7 +55,7 @@ The extracted figures come from `.ci/run` on a clean clone (`make check`, so `si
 | code and busy drivers, slew and load violations, driver cells against the trim bench's (gate-level, project rows) | 0 | | 0 | |
 | detailed-route violations of the trim logic (gate-level) | 0 | | 0 | |
 
-Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The split-supply rows come from signoff/supplies.toml, at four corners with vcc and vdd at opposite ends of their ranges (fast devices with vcc high and vdd low at 0 and 85 C, slow devices with vcc low and vdd high). The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 22-23 at the fast corners, with the DAC's code lines driven through the kit cells that the flow places (the slowest code line crosses 50% 0.82 to 1.05 ns after the clock edge over the five corners). The thinnest margins are the highest swing at the crossed corner (0.2 mV), the setup slack of the code lines at the kit's slow corner (9 ps), the comparator offset with vcc high and vdd low (0.29 mV) and the collector-current rating of the pre-amplifier pair at fast_hot. The highest lv MOS terminal in the trim transient is 1.574 V at fast_cold, against the kit's 1.6 V. driver_core passes the kit's DRC with zero errors and matches its schematic in LVS. All five planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench, and minimum-size code drivers by the flow's setup slack. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. The datasheet, doc/datasheet.md, gives the pins, the conditions, the power-up and trim procedures and every row with its source.
+Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The split-supply rows come from signoff/supplies.toml, at four corners with vcc and vdd at opposite ends of their ranges (fast devices with vcc high and vdd low at 0 and 85 C, slow devices with vcc low and vdd high). The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 22-23 at the fast corners, with the DAC's code lines driven through the kit cells that the flow places (the slowest code line crosses 50% 0.82 to 1.05 ns after the clock edge over the five corners). The thinnest margins are the highest swing at the crossed corner (0.2 mV), the setup slack of the code lines at the kit's slow corner (9 ps), the comparator offset with vcc high and vdd low (0.29 mV) and the collector-current rating of the pre-amplifier pair at fast_hot. The highest lv MOS terminal in the trim transient is 1.574 V at fast_cold, against the kit's 1.6 V. driver_core passes the kit's DRC with zero errors and matches its schematic in LVS, and every part of its N+ active lies within 10.5 µm of a substrate tie (the kit's latch-up rule LU.b asks 20 µm of every part, where the kit's deck checks that any part of a device is within reach). All five planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench, and minimum-size code drivers by the flow's setup slack. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. The datasheet, doc/datasheet.md, gives the pins, the conditions, the power-up and trim procedures and every row with its source.
 
 On this 8-core machine the whole CI run (`.ci/run` on a clean clone with an empty HOME) took 11.6 minutes of wall time and 75.5 CPU-minutes (user time as `time` prints it), which on 2 cores would be about 38 minutes. The tree before the load mode, the code drivers, the comparator repairs and the split-supply configuration took 7.0 minutes and 48.5 CPU-minutes on the same machine (a clean clone of that tree, whose lock check now fails only because the lock has gained newer files). The dac bench now solves the swing only at the codes its searches settle on, and the offset bench finds each trip point with about 5 transients instead of 12, both with every figure the same as before on 30 samples at tt (doc/failures.md). The largest costs are the dac bench's 150 mismatch samples, the trim bench at nine corners, the offset bench's 270 samples and the comparator memory bench at nine corners.
 
@@ -71,7 +71,7 @@ The drawn core, its picture and the hand estimates of what extraction leaves out
     make layout-png
     make layout-estimates
 
-The tests, which are also what CI runs: the unit tests of the measurement code, then the core's layout, then `signoff run` on every configuration in signoff/ (signoff/aquel.toml for every bench on the extracted core, signoff/supplies.toml for the trim path with vcc and vdd at opposite ends of their ranges, signoff/driver_core.toml for the core's DRC, LVS, extraction and its own bandwidth row, signoff/crossing.toml for the DAC bench at the tightest crossed corner), then the open items in signoff/pending, and last the output of any configuration that did not pass, less the lines of its checks that passed (each configuration's whole output is kept in build/NAME.signoff.log):
+The tests, which are also what CI runs: the unit tests of the measurement code, then the core's layout and the distance from every part of its N+ active to a substrate tie (`make substrate-ties`), then `signoff run` on every configuration in signoff/ (signoff/aquel.toml for every bench on the extracted core, signoff/supplies.toml for the trim path with vcc and vdd at opposite ends of their ranges, signoff/driver_core.toml for the core's DRC, LVS, extraction and its own bandwidth row, signoff/crossing.toml for the DAC bench at the tightest crossed corner), then the open items in signoff/pending, and last the output of any configuration that did not pass, less the lines of its checks that passed (each configuration's whole output is kept in build/NAME.signoff.log):
 
     make check
 

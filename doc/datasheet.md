@@ -184,7 +184,7 @@ The code must settle 1.15 ns after the rising clk edge, so that the sense node h
 
 ![driver_core, devices and Metal1 to Metal4](driver_core_layout.png)
 
-The drawn core is 436 µm by 354 µm. It passes the kit's DRC with zero errors and matches its schematic in LVS (signoff/driver_core.toml in the CI run). The DRC run is the kit's main rule deck, without the density and antenna rules, which are left to the chip's assembly. The floorplan, the DAC array and the hand estimates of what extraction leaves out are in doc/layout.md.
+The drawn core is 436 µm by 354 µm. It passes the kit's DRC with zero errors and matches its schematic in LVS (signoff/driver_core.toml in the CI run), and every part of its N+ active lies within 10.5 µm of a substrate tie, against the 20 µm of the kit's latch-up rule LU.b (`make substrate-ties` in the CI run). The DRC run is the kit's main rule deck, without the density and antenna rules, which are left to the chip's assembly. The floorplan, the DAC array and the hand estimates of what extraction leaves out are in doc/layout.md.
 
 ## Not covered
 

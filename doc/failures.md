@@ -212,3 +212,7 @@ With five planted faults, two of them rebuild the drawn core in their own copies
 ## Sense node still settling at the first trial
 
 With the kit's driver cells and the SAR's 650 ps in the trim bench, the nominal search at slow_cold ended at code 9 instead of 10 (1.488 against 1.510 Vpp,d, `signoff sim signoff/aquel.toml trim --corner slow_cold --samples 0`, before the comparator repairs). A scratch reading of the saved sense node showed 2.25 mV of the first trial step (8 codes, about 43 mV at the comparator) still unsettled at the falling edge, against the 1.75 mV that the code lines' output delay assumes, and 0.94 mV at the marginal code-10 trial. With the repaired comparator the same search ends at code 10 (1.509 Vpp,d) and every trim row is met by 24 mV or more at the nine corners of both configurations, so we kept one clock per bit. The trim timing allows two clocks per bit if a later change needs more settling.
+
+## Base helper beyond reach of its substrate tie
+
+The base helper's only substrate tie sat under its pull-down resistor, below the lower ends of its 15 µm fingers, so the upper ends of the fingers were 24.5 µm from it, against the 20 µm that the kit's latch-up rule LU.b asks of every part of N+ active. The kit's deck passed it, because it passes a device when any part of it is within reach. A second tie now sits beside the upper half of the fingers, taken up to the TopMetal1 vss mesh clear of the vdd and ibias runs, and every part of the core's N+ active lies within 10.5 µm of a tie (`make substrate-ties`, before and after). `make check` runs that measure on every build of the core.

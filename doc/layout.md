@@ -2,10 +2,11 @@
 
 The drawn core `driver_core` holds the output stage, the cascode bias, the level shifter and the tail DAC in one flat cell. It is built from the kit's PCells (library SG13_dev) with hand-placed straps by `make layout`, which runs layout/driver_core.py in KLayout and writes build/gds/driver_core.gds. Every device size is read from the four block netlists, so a resized resistor or device is redrawn as it stands there. The script also writes build/gds/driver_core.json, the path geometry and cut counts that `make layout-estimates` reads.
 
-The core is 436 µm by 354 µm, of which signoff counts 154,050 µm² as its area figure. It passes the kit's DRC with zero errors and matches the schematic in LVS:
+The core is 436 µm by 354 µm, of which signoff counts 154,050 µm² as its area figure. It passes the kit's DRC with zero errors, keeps every part of its N+ active within 20 µm of a substrate tie (see the kit notes below) and matches the schematic in LVS:
 
     make layout
     signoff run signoff/driver_core.toml --only drc,lvs
+    make substrate-ties
     signoff extract signoff/driver_core.toml driver_core
     make layout-estimates
 
@@ -217,7 +218,9 @@ The tail trunk and edge bus run at 1.84 mA/µm at code 31, close to the Metal4 l
 
 ## Kit notes
 
-- An npn13G2's substrate ring has no contact. Every unit cell has its own ptap1 on vss, and the followers, the helper and the reference have theirs nearby (the kit's latch-up rule LU.b wants a tie within 20 µm of any N+ Activ).
+- An npn13G2's substrate ring has no contact. Every unit cell has its own ptap1 on vss, and the followers, the helper and the reference have theirs nearby. The base helper has two, one beside each half of its 15 µm fingers, each taken to the TopMetal1 vss mesh.
+- The kit's latch-up rule LU.b asks that every part of N+ Activ in PWell lie within 20 µm of a pSD tie. The kit's deck passes a device when any part of it is within reach, so `make substrate-ties` (layout/substrate_ties.py, run by `make check` before the sign-off) measures every part, with the layers derived as the deck derives them. In the CI run every part lies within 10.5 µm of a tie.
+- The deck's tie layer is all p+ Activ in PWell, and so holds the npn13G2's uncontacted ring. Counting only ties with a contact (`python3 layout/substrate_ties.py build/gds/driver_core.gds --contacted`, on this layout), 21 collector strips lie farther than 20 µm: those of the twelve dummies in the DAC array's left column, of the input pair and the cascodes (up to 60 µm), and of the cascode bias device (78.5 µm). Neither the kit's deck nor the project's check asks for this.
 - Dummy devices with every terminal on vss are dropped by LVS, so the schematic needs no dummy section. The extraction keeps them, so a dummy costs simulation time.
 - Magic extracts each rppd body as a floating node, so every drawn resistor adds one Rfloat line.
 - TopMetal1 wider than 30 µm needs slits. The vss return is therefore a mesh of stripes, not a plane.
