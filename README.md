@@ -57,7 +57,7 @@ The extracted figures come from `.ci/run` on a clean clone (`make check`, so `si
 
 Rows marked model compare the real-number model (doc/model.md), with parameters from block benches at each corner, against a separate whole-path transistor run on the extracted core at all 32 codes. RTL rows run the trim logic in Icarus, and gate-level rows come from the kit's stock OpenROAD flow. The split-supply rows come from signoff/supplies.toml, at four corners with vcc and vdd at opposite ends of their ranges (fast devices with vcc high and vdd low at 0 and 85 C, slow devices with vcc low and vdd high). The trim codes found by the SAR on the extracted core are 16 at tt, 9-10 at the slow corners and 22-23 at the fast corners, with the DAC's code lines driven through the kit cells that the flow places (the slowest code line crosses 50% 0.82 to 1.05 ns after the clock edge over the five corners). The thinnest margins are the highest swing at the crossed corner (0.2 mV), the setup slack of the code lines at the kit's slow corner (9 ps), the comparator offset with vcc high and vdd low (0.29 mV) and the collector-current rating of the pre-amplifier pair at fast_hot. The highest lv MOS terminal in the trim transient is 1.574 V at fast_cold, against the kit's 1.6 V. driver_core passes the kit's DRC with zero errors and matches its schematic in LVS, and every part of its N+ active lies within 10.5 µm of a substrate tie (the kit's latch-up rule LU.b asks 20 µm of every part, where the kit's deck checks that any part of a device is within reach). All five planted faults are caught: the layout fault by LVS, a DAC bit-4 unit drawn off its switch by the model's step row, follower bias resistors sized for the wrong g_m by the resistor-current row, the SAR clearing its trial bit on the wrong comparator polarity by the logic testbench, and minimum-size code drivers by the flow's setup slack. Open items, with their reasons, are listed in signoff/pending and printed at the end of every CI run. The datasheet, doc/datasheet.md, gives the pins, the conditions, the power-up and trim procedures and every row with its source.
 
-On this 8-core machine the whole CI run (`.ci/run` on a clean clone with an empty HOME) took 11.6 minutes of wall time and 75.5 CPU-minutes (user time as `time` prints it), which on 2 cores would be about 38 minutes. The tree before the load mode, the code drivers, the comparator repairs and the split-supply configuration took 7.0 minutes and 48.5 CPU-minutes on the same machine (a clean clone of that tree, whose lock check now fails only because the lock has gained newer files). The dac bench now solves the swing only at the codes its searches settle on, and the offset bench finds each trip point with about 5 transients instead of 12, both with every figure the same as before on 30 samples at tt (doc/failures.md). The largest costs are the dac bench's 150 mismatch samples, the trim bench at nine corners, the offset bench's 270 samples and the comparator memory bench at nine corners.
+The whole CI run (`.ci/run` on a clean clone of 05b893b with an empty HOME) took 16.2 minutes of wall time and 108.3 CPU-minutes (user time as `time` prints it) on an 8-core machine, which on 2 cores would be about 55 minutes. The tree before the second substrate tie (0a2cf0c), run the same way on the same machine in the same session, took 16.9 minutes and 112.8 CPU-minutes, with every figure the same but helper_stability (3.754 against 3.755 %) and the core's wiring (4782 against 4783 fF). A run of 300c10d, which differs from 0a2cf0c only in this README, took 11.6 minutes and 75.5 CPU-minutes in an earlier session, so the rise is the machine's, not the tree's. The dac bench now solves the swing only at the codes its searches settle on, and the offset bench finds each trip point with about 5 transients instead of 12, both with every figure the same as before on 30 samples at tt (doc/failures.md). The largest costs are the dac bench's 150 mismatch samples, the trim bench at nine corners, the offset bench's 270 samples and the comparator memory bench at nine corners.
 
 ## Running
 

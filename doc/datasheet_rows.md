@@ -44,7 +44,7 @@ From build/signoff/aquel/spec/values.csv, limits from signoff/aquel.toml and wha
 | flow_hold_fast | ≥ 0 ns | 0.08980 ns | 0.08980 ns | tt | 0.0898 ns |  | gate-level | met |
 | flow_derate | ≥ 5 % | 5.000 % | 5.000 % | tt | 0.00 % | 0.0 | gate-level | met |
 | flow_route | ≤ 0 | 0.000 | 0.000 | tt | -0.00 |  | gate-level | met |
-| helper_stability | ≤ 10 % | 2.280 % | 3.754 % | fast_hot | 6.25 % | 62.5 | extracted | met |
+| helper_stability | ≤ 10 % | 2.281 % | 3.755 % | fast_hot | 6.25 % | 62.5 | extracted | met |
 | startup | ≤ 1 % | 0.001035 % | 0.007532 % | slow_cold | 0.992 % | 99.2 | extracted | met |
 | comparator_memory | ≤ 0.5 mV | 0.2930 mV | 0.3320 mV | slow_cold | 0.168 mV | 33.6 | schematic | met |
 | follower_ringing | ≤ 10 % | 2.834 % | 3.512 % | slow_cold | 6.49 % | 64.9 | extracted | met |
