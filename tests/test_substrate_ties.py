@@ -27,7 +27,7 @@ def tie(x, y, contact=True):
     return boxes
 
 
-# N+ active 30 um long, a tie 1 um beyond its left end
+# N+ active 30 um long; each test places its own ties
 STRIP = [(1, 0, 0.0, 0.0, 30.0, 1.0)]
 
 
@@ -64,6 +64,13 @@ def test_pwell_block_and_nwell_are_not_substrate(tmp_path):
     assert len(substrate_ties.measure(write(tmp_path / "nwell.gds", boxes))[0]) == 1
     boxes.append((46, 21, 18.0, -0.5, 30.2, 1.5))
     assert substrate_ties.measure(write(tmp_path / "block.gds", boxes))[0] == []
+
+
+def test_active_under_nsd_block_is_not_n_plus(tmp_path):
+    boxes = STRIP + tie(-2.0, 0.0)
+    assert len(substrate_ties.measure(write(tmp_path / "open.gds", boxes))[0]) == 1
+    boxes.append((7, 21, 18.0, -0.5, 30.2, 1.5))
+    assert substrate_ties.measure(write(tmp_path / "nsd_block.gds", boxes))[0] == []
 
 
 @pytest.mark.parametrize("case", ["missing", "no_tie", "no_active"])
