@@ -138,3 +138,32 @@ def test_missing_fragment_fails():
 
 def test_unopened_cosimulation_reads_as_a_failure():
     assert load.model_run.FAILURE.search("$root/build/trim_sar.vvp: Unable to open input file.")
+
+
+def test_cosimulation_is_named_through_a_lower_case_link(tmp_path, monkeypatch):
+    # a run folder and a project folder with capitals, as a clone may have
+    project = tmp_path / "Clone"
+    (project / "build").mkdir(parents=True)
+    (project / "build" / "trim_sar.vvp").write_text("compiled\n")
+    (project / "benches").symlink_to(os.path.join(HERE, "..", "benches"))
+    run = tmp_path / "Run"
+    run.mkdir()
+    header = run / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setattr(load, "ROOT", str(project))
+    path = load.write_load_deck({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header),
+                                 "SIGNOFF_NETLIST": str(header)})
+    text = open(path).read()
+    assert 'sim_args = ["./trim_sar.vvp"]' in text
+    assert "$ROOT" not in text
+    model_line = next(line for line in text.splitlines() if line.startswith(".model sar d_cosim"))
+    assert model_line == model_line.lower()
+    assert os.path.realpath(run / "trim_sar.vvp") == os.path.realpath(project / "build" / "trim_sar.vvp")
+    load.write_load_deck({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header),
+                          "SIGNOFF_NETLIST": str(header)})
+
+
+def test_missing_cosimulation_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(load, "ROOT", str(tmp_path))
+    with pytest.raises(load.BenchError):
+        load.link_cosimulation(str(tmp_path))

@@ -24,6 +24,7 @@ model_run = _model_run()
 BenchError = model_run.BenchError
 
 DECK = os.path.join(ROOT, "benches", "load.sp")
+COSIM = "build/trim_sar.vvp"
 RESET_CHECK_S = 14.5e-9
 
 # LOADS
@@ -127,13 +128,28 @@ def inlined(text, depth=0):
     return "\n".join(lines)
 
 
+def link_cosimulation(folder):
+    """The SAR's compiled co-simulation, linked into the run folder under a lower-case name.
+    ngspice lowercases a d_cosim model's sim_args, so an absolute path with a capital letter
+    in it names no file; the deck names the link relative to the folder that ngspice runs in."""
+    target = os.path.join(ROOT, COSIM)
+    if not os.path.isfile(target):
+        raise BenchError(f"no co-simulation: {target} (make cosim builds it)")
+    link = os.path.join(folder, os.path.basename(COSIM))
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(target, link)
+    return "./" + os.path.basename(COSIM)
+
+
 def write_load_deck(env):
     with open(DECK) as handle:
         title, body = handle.read().split("\n", 1)
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    text = inlined(body).replace(f"$ROOT/{COSIM}", link_cosimulation(env["SIGNOFF_DIR"]))
     path = os.path.join(env["SIGNOFF_DIR"], "load_run.sp")
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n" + inlined(body).replace("$ROOT", ROOT) + "\n")
+        handle.write("\n".join(lines) + "\n" + text.replace("$ROOT", ROOT) + "\n")
     return path
 
 

@@ -216,3 +216,7 @@ With the kit's driver cells and the SAR's 650 ps in the trim bench, the nominal 
 ## Base helper beyond reach of its substrate tie
 
 The base helper's only substrate tie sat under its pull-down resistor, below the lower ends of its 15 µm fingers, so the upper ends of the fingers were 24.5 µm from it, against the 20 µm that the kit's latch-up rule LU.b asks of every part of N+ active. The kit's deck passed it, because it passes a device when any part of it is within reach. A second tie now sits beside the upper half of the fingers, taken up to the TopMetal1 vss mesh clear of the vdd and ibias runs, and every part of the core's N+ active lies within 10.5 µm of a tie (`make substrate-ties`, before and after). `make check` runs that measure on every build of the core.
+
+## Load bench in a folder with capital letters
+
+Run from a clone in a folder whose name held capital letters, the load bench found no co-simulation: ngspice lowercases a d_cosim model's sim_args, so the absolute path to build/trim_sar.vvp named no file. At four corners the bench failed on the "Unable to open input file" line, and at slow_hot ngspice waited on the co-simulation that never started and did not end. The bench now links the compiled co-simulation into its run folder under a lower-case name and names the link relative to that folder, as the sign-off does for its deck benches, and `signoff sim signoff/aquel.toml load --corner tt` passes from such a folder. The other benches name the co-simulation through the sign-off and were not affected.
